@@ -1,0 +1,28 @@
+# wigtrim: make test runs what CI runs; make sim runs one bench at one corner.
+BENCH  ?= tester
+CORNER ?= typ
+CONFIG := signoff/wigtrim.toml
+
+.PHONY: test unit signoff sim deps
+
+# What CI runs: the measurement code's tests, then the whole sign-off, then
+# the list of what is not met yet.
+test: unit
+	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+	echo "---- signoff/pending: not met or not built yet ----"; \
+	cat signoff/pending; exit $$rc
+
+unit:
+	python3 -m unittest discover -s tests -v
+
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner while working, e.g. make sim BENCH=startup CORNER=slow_cold
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+deps:
+	@for t in ngspice iverilog signoff python3; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
+	@python3 -c "import numpy" || { echo "missing: numpy"; exit 1; }
+	@echo "tools present"

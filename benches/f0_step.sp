@@ -1,0 +1,161 @@
+f0_step: gm3 integrator unity-gain frequency at every f0 code 40..127
+* gm3_core (gm3 array and C2) loaded on V2 by what the filter puts there:
+* gm4's gates (gm_array7 on the same code), a cm_ctrl, the gm2-sized dummy
+* at QCODE 32 with its hold, and the estimated wire load. gm4's drains sit
+* on one node held at the trip point by a second cm_ctrl, as V1 holds them.
+* One ngspice run a sample: the code sources are altered in a .control loop
+* (no reset, so the sample's mismatch is kept), AC at each code, f0 where
+* |v(outp,outn) / v(inp,inn)| = 1, then code 72 again at the end.
+* Prints (schematic): max_step_pct, min_step_pct (step k = 100 (f0(k) /
+* f0(k-1) - 1) over k = 41..127), f0_40_khz, f0_127_khz, f0_72_first_khz,
+* f0_72_last_khz.
+.include $ROOT/spice/filter.spice
+
+Vdd vdd 0 {vdd}
+
+* VDDT and VCM from the tuned rail, IREF 1 uA sunk from its pin
+Iref iref 0 1u
+Xrail vdd 0 iref vddt vcm tuned_rail
+
+* Input: CM = VCM, AC 1 V differential, through 1 kohm a side. A slow DC
+* servo (0.16 Hz, bench only) sets the input's differential DC so that the
+* integrator's output sits at zero differential (in the filter, the
+* resonator loop does this); it does not act at the measured frequencies.
+Rfb v2p fb 1Meg
+Cfb fb fbn 1u
+Rfbn v2n fbn 1Meg
+Esvp sp 0 vol='v(vcm) + 0.5*v(fb,fbn)'
+Esvn sn 0 vol='v(vcm) - 0.5*v(fb,fbn)'
+Vsp sp2 sp dc 0 ac 0.5
+Vsn sn2 sn dc 0 ac 0.5 180
+Rsp sp2 inp 1k
+Rsn sn2 inn 1k
+XWIP inp 0 cparasitic c=50f
+XWIN inn 0 cparasitic c=50f
+
+* f0 code: VDD/0 sources through 1 kohm (the code lines' drivers); the
+* .control loop alters the levels. gm4's gates take the same code.
+Vc0 c0s 0 0
+Vc1 c1s 0 0
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vc4 c4s 0 0
+Vc5 c5s 0 0
+Vc6 c6s 0 0
+Vcb0 cb0s 0 {vdd}
+Vcb1 cb1s 0 {vdd}
+Vcb2 cb2s 0 {vdd}
+Vcb3 cb3s 0 {vdd}
+Vcb4 cb4s 0 {vdd}
+Vcb5 cb5s 0 {vdd}
+Vcb6 cb6s 0 {vdd}
+Rc0 c0s c0 1k
+Rc1 c1s c1 1k
+Rc2 c2s c2 1k
+Rc3 c3s c3 1k
+Rc4 c4s c4 1k
+Rc5 c5s c5 1k
+Rc6 c6s c6 1k
+Rcb0 cb0s cb0 1k
+Rcb1 cb1s cb1 1k
+Rcb2 cb2s cb2 1k
+Rcb3 cb3s cb3 1k
+Rcb4 cb4s cb4 1k
+Rcb5 cb5s cb5 1k
+Rcb6 cb6s cb6 1k
+Rd0 c0s d0 1k
+Rd1 c1s d1 1k
+Rd2 c2s d2 1k
+Rd3 c3s d3 1k
+Rd4 c4s d4 1k
+Rd5 c5s d5 1k
+Rd6 c6s d6 1k
+Rdb0 cb0s db0 1k
+Rdb1 cb1s db1 1k
+Rdb2 cb2s db2 1k
+Rdb3 cb3s db3 1k
+Rdb4 cb4s db4 1k
+Rdb5 cb5s db5 1k
+Rdb6 cb6s db6 1k
+* QCODE 32 for the gm2 dummy
+Vq5 q5s 0 {vdd}
+Vq0 q0s 0 0
+Rq5 q5s q5 1k
+Rq0 q0s q0 1k
+Rqb5 q0s qb5 1k
+Rqb0 q5s qb0 1k
+
+* the block
+XDUT inp inn v2p v2n c0 c1 c2 c3 c4 c5 c6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vddt 0 gm3_core
+* its load on V2, as in the filter
+XG4 v2p v2n w1 w1 d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 vddt 0 gm_array7
+XCMW w1 w1 vddt 0 cm_ctrl
+XCM2 v2p v2n vddt 0 cm_ctrl
+XD2 v2p v2n xd xd q0 q0 q0 q0 q0 q5 qb0 qb0 qb0 qb0 qb0 qb5 vddt 0 gm_array6
+XDH xd xd xd xd vddt 0 vddt 0 gm_bit units=16
+XW2P v2p 0 cparasitic c=50f
+XW2N v2n 0 cparasitic c=50f
+
+* Starting guesses for the operating point at every code (typ values): with
+* them each code's op converges by plain Newton steps in about 50 ms instead
+* of gmin stepping from zero; they do not move the solution.
+.nodeset v(vddt)=0.81 v(vcm)=0.364 v(inp)=0.364 v(inn)=0.364
++ v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36 v(xd)=0.344
+
+.control
+set num_threads=1
+op
+let vd = v(vdd)
+set vdl = "$&vd"
+set fprev = "0"
+set smax = "-1e9"
+set smin = "1e9"
+set f72a = "0"
+foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127 72
+  let rem = $code
+  let k = 0
+  while k < 7
+    let bit = rem - 2*floor(rem/2)
+    let rem = floor(rem/2)
+    let lv = bit*$vdl
+    let lvb = (1 - bit)*$vdl
+    alter vc$&k dc = $&lv
+    alter vcb$&k dc = $&lvb
+    let k = k + 1
+  end
+  ac dec 100 150k 1.5Meg
+  let h = mag(v(v2p,v2n)/v(inp,inn))
+  meas ac fu when h=1 fall=1
+  let fk = fu/1e3
+  if $fprev > 0
+    let st = 100*(fk/$fprev - 1)
+    if $code > 40
+      if st > $smax
+        set smax = "$&st"
+      end
+      if st < $smin
+        set smin = "$&st"
+      end
+    end
+  end
+  set fprev = "$&fk"
+  if $code = 40
+    echo "f0_40_khz = $&fk"
+  end
+  if $code = 72
+    if $f72a = 0
+      set f72a = "$&fk"
+      echo "f0_72_first_khz = $&fk"
+    end
+  end
+  if $code = 127
+    echo "f0_127_khz = $&fk"
+    set fprev = "0"
+  end
+  destroy all
+end
+echo "f0_72_last_khz = $fprev"
+echo "max_step_pct = $smax"
+echo "min_step_pct = $smin"
+.endc
+.end

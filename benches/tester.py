@@ -1,0 +1,311 @@
+#!/usr/bin/env python3
+"""tester: the wigtrim production sequence at one corner, on transistors.
+
+1. trim: supply ramp with RST_N low, release, and the on-chip f0 trim of the
+   whole circuit (rail, filter, comparators, buffer, phase flip-flop, code
+   drivers) with rtl/trim_sar.sv in ngspice's d_cosim (Icarus), TRIM_EN = 1,
+   QCODE = 32, 60 mV differential peak at 500 kHz through 1 kohm a side.
+   Gives code, cycles (reference cycles from release to DONE), done, err and
+   the supply power after DONE.
+2. Q step: with the trimmed code loaded (TRIM_EN = 0 passes CODE_IN through the
+   logic with no clock, so the code buses are driven as constants), AC sweeps
+   of OUT/IN at QCODE 32 and 48; the two-point step (1/G linear in the Q code)
+   gives the Q code for a peak gain of 3.
+3. At the trimmed codes: AC sweep for f0 (peak of OUT/IN) and Q (f0 over the
+   -3 dB width), .noise of OUTP-OUTN from 1 kHz to 5 MHz (a .noise estimate),
+   and a 20 mV transient at f0 for HD3.
+
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models of the corner) and
+$SIGNOFF_NETLIST (the leaf blocks and kit cells); includes the upper levels
+spice/filter.spice and spice/wigtrim.spice. Prints `name = value` figures and
+exits non-zero when any simulation or measurement fails.
+"""
+import os
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import wigmeas as wm  # noqa: E402
+
+FREF = 500e3          # trim reference, Hz
+VREF_PK = 0.060       # trim reference, differential peak, V
+VHD3_PK = 0.020       # HD3 input, differential peak, V
+RSRC = 1e3            # source resistance a side
+T_RAMP = 10e-6        # supply ramp
+T_REL = 30e-6         # RST_N release: ramp plus 20 us (the start-up row) of settling
+N_RUN = 92            # reference cycles simulated after release (DONE is due at 83)
+QTRIM = 32            # Q code held during the f0 trim
+QSTEP = (32, 48)      # the two Q codes of the Q step
+HD3_SETTLE = 12       # cycles at f0 before the HD3 record
+HD3_FFT = 10          # whole cycles in the HD3 FFT
+LEAD_WINDOW = 5e-9    # the flip-flop's clock-to-Q, with margin
+
+
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        sys.exit(f"tester: ${name} is not set (run it through signoff)")
+    return v
+
+
+WORK = env("SIGNOFF_DIR")
+HEADER = env("SIGNOFF_HEADER")
+NETLIST = env("SIGNOFF_NETLIST")
+VDD = float(env("SIGNOFF_VDD"))
+PDK_ROOT = env("PDK_ROOT")
+
+
+def fig(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def spiceinit():
+    osdi = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(WORK, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def run_deck(name, text):
+    path = os.path.join(WORK, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    log = os.path.join(WORK, name + ".log")
+    with open(log, "w") as fh:
+        r = subprocess.run(["ngspice", "-b", path], cwd=WORK, stdout=fh, stderr=subprocess.STDOUT)
+    body = open(log).read()
+    bad = [ln for ln in body.splitlines()
+           if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
+           or "timestep too small" in ln.lower()]
+    if r.returncode != 0 or bad:
+        sys.exit(f"tester: ngspice failed on {name} (exit {r.returncode}): {bad[:3]}; see {log}")
+
+
+def common(qcode):
+    """Shared part of every deck: models, cells, top, supplies, sources."""
+    qbits = "\n".join(
+        f"Vq{k} qs{k} 0 {VDD if (qcode >> k) & 1 else 0}\nRq{k} qs{k} q{k} 100" for k in range(6))
+    return f"""* models of the corner, the leaf blocks, the upper levels
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/spice/filter.spice
+.include {ROOT}/spice/wigtrim.spice
+.param vdd={VDD}
+Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
++ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 q0 q1 q2 q3 q4 q5 wigtrim
+* demodulator load, 1 pF a side
+Clp outp 0 1p
+Cln outn 0 1p
+* Q code pins through 100 ohm
+{qbits}
+"""
+
+
+def supplies(ramp):
+    """VDD and the IREF sink: ramped together at power-up, or steady."""
+    if ramp:
+        return f"""* supply ramp, reference current ramped with it (sunk from the pin; the
+* tester's current source has 1 Gohm and 1 pF at its output)
+Vdd vdd 0 PWL(0 0 {T_RAMP} {VDD})
+Iref iref 0 PWL(0 0 {T_RAMP} 1u)
+Riref iref 0 1g
+Ciref iref 0 1p
+"""
+    return f"""Vdd vdd 0 {VDD}
+Iref iref 0 1u
+Riref iref 0 1g
+Ciref iref 0 1p
+"""
+
+
+def source(vp, vn):
+    """The signal source: two halves about the input common mode, which a
+    bench buffer copies from the high-impedance VCM pin, 1 kohm a side."""
+    return f"""Ecm cm 0 vcm 0 1
+Vsp sp cm {vp}
+Vsn sn cm {vn}
+Rsp sp inp {RSRC}
+Rsn sn inn {RSRC}
+"""
+
+
+def trim_deck(vvp):
+    t_end = T_REL + N_RUN / FREF
+    return f"""tester: power-up and f0 trim, whole circuit with trim_sar in d_cosim
+{common(QTRIM)}
+{supplies(True)}
+* reference: 500 kHz, 60 mV differential peak
+{source(f"SIN(0 {VREF_PK / 2} {FREF})", f"SIN(0 {-VREF_PK / 2} {FREF})")}
+* RST_N low through the ramp and rail settling, 10 ns edge, 100 ohm
+Vrst rsts 0 PWL(0 0 {T_REL} 0 {T_REL + 10e-9} {VDD})
+Rrst rsts rst_n 100
+* TRIM_EN = 1, CODE_IN = 0 (unused while trimming)
+Vten ten 0 {VDD}
+Vzero zero 0 0
+* trim logic: Icarus through d_cosim; vectors list the top bit first
+.model sar d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model a2d adc_bridge in_low={VDD / 2} in_high={VDD / 2}
+.model d2a dac_bridge out_low=0 out_high={VDD} t_rise=0.5n t_fall=0.5n
+Abr_in [zero zero zero zero zero zero zero lead ten rst_n ref_sq]
++ [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref] a2d
+Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
++ [derr ddone do6 do5 do4 do3 do2 do1 do0 db6 db5 db4 db3 db2 db1 db0 da6 da5 da4 da3 da2 da1 da0] sar
+Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3 do4 do5 do6 ddone derr]
++ [a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 o0 o1 o2 o3 o4 o5 o6 done err] d2a
+* Solver: 1 Tohm from every node to ground (rshunt), since the off units'
+* stacked NMOS nodes float between two off devices and the run stopped with
+* 'timestep too small' without it. Backward Euler (gear, maxord = 1): with
+* second-order steps the kit flip-flop raced through at the falling clock
+* edge in the simulation, its internal charges (about 1 fC) being below the
+* step control's floor; against a 1 ns-step run at code 72, backward Euler
+* moves the comparator-to-flip-flop timing by 1.3 ns (about 0.1% of f0) and
+* V1's amplitude by -5% (doc/failures.md, entry 13). The tester checks that
+* lead changes only just after rising reference edges (lead_glitches).
+.save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead)
+.options method=gear maxord=1 reltol=1e-4 rshunt=1e12
+.control
+tran 10n {t_end} 0 20n
+let idd = -1 * i(Vdd)
+wrdata trim.dat v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) idd v(lead)
+.endc
+.end
+"""
+
+
+def load_sources(code):
+    """Code buses driven as the logic drives them with TRIM_EN = 0."""
+    out = []
+    for bus in ("a", "b"):
+        for k in range(7):
+            out.append(f"V{bus}{k} {bus}s{k} 0 {VDD if (code >> k) & 1 else 0}\nR{bus}{k} {bus}s{k} {bus}{k} 100")
+    return "\n".join(out) + "\nVrst rst_n 0 0\n"
+
+
+def ac_deck(code, qcodes, extra=""):
+    runs = []
+    for n, q in enumerate(qcodes):
+        alters = "\n".join(f"alter Vq{k} dc = {VDD if (q >> k) & 1 else 0}" for k in range(6))
+        runs.append(f"""{alters}
+ac dec 400 100k 2.5meg
+let g = abs(v(outp,outn)/v(inp,inn))
+wrdata ac{n}.dat g""")
+    return f"""tester: AC of OUT/IN at the trimmed code
+{common(qcodes[0])}
+{load_sources(code)}
+{supplies(False)}
+{source("DC 0 AC 0.5", "DC 0 AC 0.5 180")}
+.control
+{chr(10).join(runs)}
+{extra}
+.endc
+.end
+"""
+
+
+def hd3_deck(code, qcode, f0):
+    """20 mV differential peak at f0 from the operating point: HD3_SETTLE
+    cycles to settle (tau = Q / (pi f0), about a cycle), HD3_FFT for the FFT.
+    The flip-flop is held in reset, so the default chgtol serves."""
+    return f"""tester: HD3 at f0, 20 mV differential peak
+{common(qcode)}
+{load_sources(code)}
+{supplies(False)}
+{source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
+.save v(outp) v(outn)
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+tran 2n {(HD3_SETTLE + HD3_FFT) / f0} 0 5n
+wrdata hd3.dat v(outp,outn)
+.endc
+.end
+"""
+
+
+def read_ac(n):
+    f, g = wm.read_wrdata(os.path.join(WORK, f"ac{n}.dat"), 2)
+    return wm.f0_q_from_ac(f, g)
+
+
+def main():
+    t0 = time.time()
+    spiceinit()
+    vvp = os.path.join(WORK, "trim_sar.vvp")
+    r = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl/trim_sar.sv"),
+                        os.path.join(ROOT, "benches/trim_sar_cosim.sv")], capture_output=True, text=True)
+    if r.returncode != 0:
+        sys.exit(f"tester: iverilog failed: {r.stderr.strip()}")
+
+    # 1. power-up and trim
+    run_deck("trim", trim_deck(vvp))
+    cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 14)
+    t, ref, rst, done_v, err_v = cols[0:5]
+    obits, idd = cols[5:12], cols[12]
+    vth = VDD / 2
+    t_rel = wm.rising_edges(t, rst, vth)
+    if t_rel.size != 1:
+        sys.exit("tester: RST_N release not found once in the trim record")
+    t_rel = float(t_rel[0])
+    t_done = wm.rising_edges(t, done_v, vth)
+    done = int(t_done.size > 0 and done_v[-1] > vth)
+    code = sum(int(obits[k][-1] > vth) << k for k in range(7))
+    err = int(err_v[-1] > vth)
+    # the phase flip-flop may change only just after a rising reference edge
+    glitches = wm.changes_off_edge(t, cols[13], ref, vth, LEAD_WINDOW)
+    fig("lead_glitches", glitches)
+    if glitches:
+        sys.exit(f"tester: the phase flip-flop changed {glitches} times away from a rising reference edge; the trim record is not trusted")
+    fig("done", done)
+    fig("err", err)
+    fig("code", code)
+    if not done:
+        fig("cycles", N_RUN)
+        sys.exit("tester: DONE did not rise; the later steps need a trimmed code")
+    t_done = float(t_done[0])
+    fig("cycles", wm.cycles_between(t, ref, vth, t_rel, t_done))
+    edges = wm.rising_edges(t, ref, vth)
+    after = edges[edges > t_done + 2 / FREF]
+    if after.size < 3:
+        sys.exit("tester: too few reference cycles after DONE for the power window")
+    pw = wm.mean_power(t, idd, VDD, float(after[0]), float(after[-1]))
+    fig("power_mw", pw * 1e3)
+
+    # 2. two-point Q step at the trimmed code
+    run_deck("qstep", ac_deck(code, QSTEP))
+    (_, _, g1), (_, _, g2) = read_ac(0), read_ac(1)
+    fig("peak_gain_q32", g1)
+    fig("peak_gain_q48", g2)
+    qcode = wm.qcode_two_point(QSTEP[0], g1, QSTEP[1], g2)
+    fig("qcode", qcode)
+
+    # 3. f0, Q and noise at both trimmed codes
+    noise = f"""noise v(outp,outn) Vsp dec 50 1k 6meg
+setplot noise1
+wrdata noise.dat onoise_spectrum"""
+    run_deck("final", ac_deck(code, (qcode,), noise))
+    f0, q, g = read_ac(0)
+    fig("f0_khz", f0 / 1e3)
+    fig("f0_err_pct", abs(f0 / FREF - 1) * 100)
+    fig("q", q)
+    fig("peak_gain", g)
+    fn, dn = wm.read_wrdata(os.path.join(WORK, "noise.dat"), 2)
+    fig("noise_uvrms", wm.integrate_noise(fn, dn, 1e3, 5e6) * 1e6)
+
+    # HD3 at f0 for a 20 mV input
+    run_deck("hd3", hd3_deck(code, qcode, f0))
+    th, vh = wm.read_wrdata(os.path.join(WORK, "hd3.dat"), 2)
+    fig("hd3_dbc", wm.harmonic_dbc(th, vh, f0, HD3_FFT))
+
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    fig("cpu_s", ru.ru_utime + ru.ru_stime)
+    fig("wall_s", time.time() - t0)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except wm.MeasureError as e:
+        sys.exit(f"tester: measurement failed: {e}")

@@ -1,0 +1,224 @@
+"""Short tests of tools/wigmeas.py: known answers tight enough to catch a
+factor of 2, a swapped sign or edge; both orders where a worst is picked;
+missing or garbled input must fail."""
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import wigmeas as wm  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def bandpass(f, f0, q, k):
+    s = 2j * np.pi * f
+    w0 = 2 * np.pi * f0
+    return np.abs(k * (w0 / q) * s / (s * s + s * w0 / q + w0 * w0))
+
+
+class F0Q(unittest.TestCase):
+    def test_known_bandpass(self):
+        f = np.logspace(5, 6.2, 301)
+        f0, q, g = wm.f0_q_from_ac(f, bandpass(f, 487e3, 3.0, 2.5))
+        self.assertAlmostEqual(f0 / 487e3, 1, delta=2e-3)
+        self.assertAlmostEqual(q, 3.0, delta=0.03)
+        self.assertAlmostEqual(g, 2.5, delta=0.01)
+
+    def test_low_q_and_other_f0(self):
+        f = np.logspace(4.5, 7, 501)
+        f0, q, _ = wm.f0_q_from_ac(f, bandpass(f, 612e3, 1.5, 1.0))
+        self.assertAlmostEqual(f0 / 612e3, 1, delta=2e-3)
+        self.assertAlmostEqual(q, 1.5, delta=0.02)
+
+    def test_peak_at_edge_fails(self):
+        f = np.logspace(5, 5.5, 50)
+        with self.assertRaises(wm.MeasureError):
+            wm.f0_q_from_ac(f, bandpass(f, 500e3, 3, 1))
+
+    def test_band_edge_outside_fails(self):
+        f = np.logspace(5.65, 5.75, 50)
+        with self.assertRaises(wm.MeasureError):
+            wm.f0_q_from_ac(f, bandpass(f, 500e3, 3, 1))
+
+    def test_garbled_fails(self):
+        f = np.logspace(5, 6, 50)
+        m = bandpass(f, 500e3, 3, 1)
+        m[10] = np.nan
+        with self.assertRaises(wm.MeasureError):
+            wm.f0_q_from_ac(f, m)
+        with self.assertRaises(wm.MeasureError):
+            wm.f0_q_from_ac(f, -bandpass(f, 500e3, 3, 1))
+        with self.assertRaises(wm.MeasureError):
+            wm.f0_q_from_ac([], [])
+
+
+class Harmonic(unittest.TestCase):
+    def signal(self, a3, a2=0.0, n=4000, cycles=12, f=500e3):
+        rng = np.random.default_rng(1)
+        t = np.sort(rng.uniform(0, cycles / f, n))
+        t[0], t[-1] = 0, cycles / f
+        y = 0.6 + 0.02 * np.sin(2 * np.pi * f * t)
+        y += a2 * np.sin(4 * np.pi * f * t) + a3 * np.cos(6 * np.pi * f * t + 0.3)
+        return t, y
+
+    def test_known_hd3(self):
+        t, y = self.signal(0.02 * 10 ** (-40 / 20), a2=0.002)
+        self.assertAlmostEqual(wm.harmonic_dbc(t, y, 500e3, 10), -40, delta=0.3)
+
+    def test_second_harmonic_not_third(self):
+        t, y = self.signal(0.0002, a2=0.002)
+        self.assertAlmostEqual(wm.harmonic_dbc(t, y, 500e3, 10, order=2), -20, delta=0.3)
+        self.assertAlmostEqual(wm.harmonic_dbc(t, y, 500e3, 10), -40, delta=0.3)
+
+    def test_short_record_fails(self):
+        t, y = self.signal(0.001, cycles=3)
+        with self.assertRaises(wm.MeasureError):
+            wm.harmonic_dbc(t, y, 500e3, 10)
+
+    def test_garbled_fails(self):
+        t, y = self.signal(0.001)
+        y[5] = np.inf
+        with self.assertRaises(wm.MeasureError):
+            wm.harmonic_dbc(t, y, 500e3, 10)
+
+
+class Noise(unittest.TestCase):
+    def test_white(self):
+        f = np.logspace(2, 7, 400)
+        v = wm.integrate_noise(f, np.full(f.size, 10e-9), 1e3, 5e6)
+        self.assertAlmostEqual(v, 10e-9 * math.sqrt(5e6 - 1e3), delta=0.01e-6)
+
+    def test_band_limited(self):
+        f = np.linspace(1, 1e7, 200001)
+        d = np.where((f > 1e6) & (f < 2e6), 20e-9, 0.0)
+        v = wm.integrate_noise(f, d, 1e3, 5e6)
+        self.assertAlmostEqual(v, 20e-9 * 1e3, delta=0.1e-6)
+
+    def test_not_covered_fails(self):
+        f = np.logspace(4, 7, 100)
+        with self.assertRaises(wm.MeasureError):
+            wm.integrate_noise(f, np.ones(f.size) * 1e-9, 1e3, 5e6)
+
+    def test_negative_fails(self):
+        f = np.logspace(2, 7, 100)
+        with self.assertRaises(wm.MeasureError):
+            wm.integrate_noise(f, -np.ones(f.size) * 1e-9, 1e3, 5e6)
+
+
+class Steps(unittest.TestCase):
+    def test_known_steps_both_orders(self):
+        codes = np.arange(40, 46)
+        f0 = codes * 7.0e3
+        f0[3] = f0[2] * 0.99  # a reversal of 1% at code 43
+        mx, mn = wm.step_stats(codes, f0)
+        self.assertAlmostEqual(mn, -1.0, delta=1e-6)
+        self.assertAlmostEqual(mx, 100 * (44 / (0.99 * 42) - 1), delta=1e-6)  # 5.82%, code 44
+        mx2, mn2 = wm.step_stats(codes[::-1], f0[::-1])
+        self.assertEqual((mx, mn), (mx2, mn2))
+
+    def test_gap_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.step_stats([40, 41, 43], [1.0, 1.1, 1.2])
+
+    def test_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.step_stats([40, 41], [1.0, float("nan")])
+        with self.assertRaises(wm.MeasureError):
+            wm.step_stats([40], [1.0])
+
+
+class QStep(unittest.TestCase):
+    def test_known_code_both_orders(self):
+        alpha, beta = 0.0093, 0.012
+        g = lambda q: 1 / (alpha * q + beta)  # noqa: E731
+        want = round((1 / 3 - beta) / alpha)
+        self.assertEqual(wm.qcode_two_point(32, g(32), 48, g(48)), want)
+        self.assertEqual(wm.qcode_two_point(48, g(48), 32, g(32)), want)
+        self.assertEqual(want, 35)
+
+    def test_gain_rising_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.qcode_two_point(32, 2.0, 48, 3.0)
+
+    def test_out_of_range_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.qcode_two_point(32, 1.0, 48, 0.9)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.qcode_two_point(32, float("nan"), 48, 2.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.qcode_two_point(32, "3", 48, 2.0)
+
+
+class PowerCycles(unittest.TestCase):
+    def test_power(self):
+        t = np.linspace(0, 10e-6, 1001)
+        i = np.where(t < 5e-6, 100e-6, 50e-6)
+        self.assertAlmostEqual(wm.mean_power(t, i, 1.2, 6e-6, 9e-6), 60e-6, delta=1e-9)
+        self.assertAlmostEqual(wm.mean_power(t, i, 1.2, 0, 10e-6), 90e-6, delta=0.5e-6)
+        with self.assertRaises(wm.MeasureError):
+            wm.mean_power(t, i, 1.2, 9e-6, 11e-6)
+
+    def test_cycles(self):
+        t = np.linspace(0, 20e-6, 20001)
+        clk = (np.sin(2 * np.pi * 500e3 * t) > 0).astype(float) * 1.2
+        self.assertEqual(wm.cycles_between(t, clk, 0.6, 1e-6, 11e-6), 5)
+        with self.assertRaises(wm.MeasureError):
+            wm.cycles_between(t, clk, 0.6, 11e-6, 1e-6)
+
+
+class OffEdge(unittest.TestCase):
+    def clocked(self, extra=None):
+        t = np.linspace(0, 20e-6, 200001)
+        clk = np.where((t % 2e-6) < 1e-6, 1.2, 0.0)
+        q = np.zeros_like(t)
+        # q goes high 1 ns after the edge at 4 us and low 1 ns after 10 us
+        q[(t >= 4.001e-6) & (t < 10.001e-6)] = 1.2
+        if extra is not None:
+            q[(t >= extra[0]) & (t < extra[1])] = 1.2 - q[(t >= extra[0]) & (t < extra[1])]
+        return t, q, clk
+
+    def test_clean_output(self):
+        t, q, clk = self.clocked()
+        self.assertEqual(wm.changes_off_edge(t, q, clk, 0.6, 5e-9), 0)
+
+    def test_falling_edge_glitch(self):
+        # a race-through at the falling clock edge at 5 us, undone at 6 us
+        t, q, clk = self.clocked(extra=(5.0005e-6, 6.0005e-6))
+        self.assertEqual(wm.changes_off_edge(t, q, clk, 0.6, 5e-9), 1)
+        # a change 1 ns after a rising edge is not counted, one 20 ns after is
+        t, q, clk = self.clocked(extra=(12.020e-6, 14.001e-6))
+        self.assertEqual(wm.changes_off_edge(t, q, clk, 0.6, 5e-9), 1)
+
+    def test_garbled_fails(self):
+        t, q, clk = self.clocked()
+        with self.assertRaises(wm.MeasureError):
+            wm.changes_off_edge(t, q, clk, 0.6, 0)
+        q[3] = np.nan
+        with self.assertRaises(wm.MeasureError):
+            wm.changes_off_edge(t, q, clk, 0.6, 5e-9)
+
+
+class ReadWrdata(unittest.TestCase):
+    def test_good(self):
+        x, y1, y2 = wm.read_wrdata(os.path.join(CASES, "good_wrdata.txt"), 3)
+        self.assertEqual(list(y2), [0.25, 0.36, 0.49])
+        self.assertEqual(list(x), [1e5, 2e5, 3e5])
+
+    def test_garbled_missing_short(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), 3)
+        with self.assertRaises(wm.MeasureError):
+            wm.read_wrdata(os.path.join(CASES, "short_rows_wrdata.txt"), 3)
+        with self.assertRaises(wm.MeasureError):
+            wm.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,155 @@
+# Design failures met, and their fixes
+
+Each entry: symptom, cause, fix, and the bench or run that shows it.
+
+## 1. Unit inverter needs 1.05 V of rail at ss -10 C (gm_bit)
+
+- Symptom: with the plan's unit (NMOS two W0.15/L10 in series, PMOS W0.2/L10)
+  the self-biased inverter drew 45 nA only at VDDT = 1.05 V at ss, -10 C
+  (0.90 V at tt 27 C); its trip point sat at 0.35 VDDT. The IREF mirror that
+  feeds the replica would then have 90 mV at VDD = 1.14 V, too little to stay
+  saturated.
+- Cause: the PMOS at W/L 0.02 ran at a much higher inversion coefficient than
+  the NMOS stack (W/L 0.0075): hole mobility is about a third of the
+  electrons', so the PMOS took most of the rail as overdrive.
+- Fix: PMOS W0.6/L10. VDDT at 45 nA is now 0.81 V (tt 27 C), 0.96 V (ss -10 C),
+  0.90 V (ss 70 C), 0.71 V (ff -10 C), 0.65 V (ff 70 C); unit gm 1.04 uS at tt,
+  0.92 to 1.15 uS over the corners; gm changes +0.5% (even part) at 30 mV.
+- Run: DC sweep of one self-biased unit against VDDT, and gm by a +-60 mV
+  input sweep with the output held at the trip point, at tt/ss/ff and
+  -10/27/70 C (hand runs of ngspice 45 on the kit's corner models, schematic).
+
+## 2. Node capacitance is mostly MOS gate (filter)
+
+- Symptom: with 16 pF of cap_cmim a side, f0 at code 72 was 341 kHz at typ.
+- Cause: about 18 pF of gate capacitance on each of V1 and V2: an on unit's
+  gates hold about 66 fF, an off unit's 16 fF, and the two cm_ctrl of
+  80 units put 10.7 pF on their node pair.
+- Fix: 6.1 pF of cap_cmim a side (four 31.9 x 31.9 um), for a total node of
+  about 23.7 pF and f0 499 kHz at code 72, typ. The MIM share is about a
+  quarter, so f0 follows gate oxide and temperature more than cap_cmim.
+- Bench: filter_ac (typ, schematic) and a hand AC run of the node capacitance.
+
+## 3. Excess phase of the stacked unit (filter)
+
+- Symptom: Q at code 127 was 104, and Q rose much faster than the code.
+- Cause: the two-device NMOS stack lags about 0.05 to 0.07 rad at 500 kHz
+  even with the quasi-static models.
+- Fix: a kit rppd of 19.2 kohm (W0.5/L36.8) in series with each capacitor
+  bank: its zero leads and cancels the lag. Q(32) at code 72 is 2.7 at typ.
+- Bench: filter_ac at every corner (schematic).
+
+## 4. Q too low with the full unit as gm2 (filter)
+
+- Symptom: Q(QCODE 32) about 2.0 to 2.3 at code 72.
+- Cause: 32 full units of damping against 72 units of gm3.
+- Fix: the gm2 unit has its PMOS narrowed to W0.2 (u2 = 0.63 u); its trip
+  point sits higher, so V1 sits about 11 mV under VCM at QCODE 32.
+- Bench: filter_ac (typ).
+
+## 5. Oscillation at QCODE 0 and 1 at code 127 (filter, not fixed)
+
+- Symptom: at fast, QCODE 0 and 1 grow slowly at code 127; at slow_cold
+  QCODE 0 grows. QCODE 2 decays at every corner run.
+- Cause: residual loop lag near 880 kHz against zero damping.
+- Fix: none; the datasheet states QCODE 2 as the lowest stable Q code at code
+  127 (quasi-static models; make nqs, not built yet, is to check it with the
+  channel's non-quasi-static lag).
+- Bench: scratch decks of the filter at code 127 (hand runs, schematic).
+
+## 6. The kit's width mismatch does not scale with m (gm arrays, comparator)
+
+- Symptom: the 64-unit bit matched the 63 units below it with sigma 0.97%
+  (expected about 0.2%); f0_step reached 3.1% at the 63 -> 64 step in one of
+  30 seeds; the comparator's offset sigma was 2.3 mV with m=16 input devices.
+- Cause: in the kit's mismatch models the threshold and mobility draws scale
+  with 1/sqrt(m W L), but the width and length draws (agauss(w, dw_mm)) are
+  one per instance, unscaled by m: a W0.15 device carries about 2.7% of
+  current error whatever its m.
+- Fix: the comparator uses multi-finger devices (ng=), whose width error
+  applies to the total width (offset sigma 1.0 mV). The arrays keep one
+  instance a bit (the specification's schematic form), so their schematic
+  f0_step is pessimistic; the drawn core, with separate unit devices, draws
+  each unit on its own. The f0_step row is judged on the extracted core.
+- Bench: f0_step and comp_offset, 30 seeds at typ (schematic).
+
+## 7. Comparator stages built from wide devices trip away from VCM
+
+- Symptom: 23 mV of systematic offset at ss, 15 ns of delay difference at ff.
+- Cause: wide-device inverters tripped 15-18 mV from VCM; the diode-loaded
+  preamp amplifies common mode like difference, moving its outputs 130 mV.
+- Fix: every analog inverter of the comparator uses the unit's finger widths
+  and W/L ratio, so each trips within about 1 mV of VCM at every corner.
+- Bench: comp_delay at slow and fast (schematic).
+
+## 8. Saturating comparator preamp made the delay depend on amplitude
+
+- Symptom: 14 ns between a 60 mV and a 200 mV input (limit 5 ns).
+- Cause: a gain-15 preamp with a cross-coupled pair saturated at 200 mV.
+- Fix: diode loads only (gain about 8), a second stage, then a current-mirror
+  stage with the smallest load on its output: 3.8-4.1 ns at every corner.
+- Bench: comp_delay (schematic).
+
+## 9. Output buffer gain error from short fingers
+
+- Symptom: buffer gain error -1 to +4.2% over the corners.
+- Cause: short-finger inverters tripped 4-11 mV high, moving the output
+  common mode twice that.
+- Fix: L10 NMOS fingers, and the load inverter at 47/48 of the NMOS and 23/24
+  of the PMOS fingers to offset the output conductance: -0.13 to +0.58%.
+- Bench: buffer_ac (schematic, five corners).
+
+## 10. Tuned rail: light-load phase margin and DC gain
+
+- Symptom: first cut 45 degrees at light load, 40 dB of loop gain, 2.7 mV of
+  load regulation.
+- Cause: the loads put about 40 pF on VDDT (pole near 1.5 MHz); the kit's
+  NMOS gives gm/gds of only 35-55 at L 2-10 um; a W8 pair loaded the followers.
+- Fix: 0.5 uA tail and 6 pF Miller-free shunt compensation on the pass gate
+  (unity gain 0.2-0.35 MHz), each pair side two W2/L10 in series: phase
+  margin 71-84 degrees, load shift about 1 mV.
+- Bench: rail_loop (five corners, schematic).
+
+## 11. Models hold W <= 10 um
+
+- Symptom: the mirror's Vsg rose with W above 16 um.
+- Cause: the MOS models are valid for W 0.15 to 10 um only.
+- Fix: fingers of at most 10 um, widened by m= or ng=.
+- Bench: a scratch mirror sweep at slow_cold.
+
+## 12. IREF sink in a supply ramp
+
+- Symptom: an ideal 1 uA sink drove the IREF pin far negative while VDD was 0.
+- Cause: no supply to source the current yet.
+- Fix: benches ramp IREF with VDD (the tester and startup), as a tester's
+  current source with compliance does.
+- Bench: rail_start, startup (typ).
+
+## 13. The phase flip-flop raced through at the falling clock edge (tester, simulation)
+
+- Symptom: the first whole-circuit trim at typ settled on code 103 (f0 about
+  690 kHz) with DONE and no ERR. The flip-flop's Q, sampled after each
+  rising reference edge, was right (1 from code 96 up), but it also switched
+  at the falling clock edges and at the analog zero crossings, so the logic's
+  three samples a decision saw a random mix.
+- Cause: a simulation artefact, not the circuit. The kit flip-flop alone,
+  fed by the same ref_sq and out_sq waveforms (clock edges 260-305 ps), held
+  Q; inside the whole circuit it flipped with steps of 2 to 20 ns and did not
+  with 1 ns steps or with backward Euler. Its internal nodes hold about 1 fC,
+  below ngspice's default chgtol of 10 fC, so the step control never sees
+  them and steps over its two-phase clock.
+- Fix: chgtol = 0.3 fC in the trim transient (no flip in 16 us at code 96 or
+  72, against 7-8 flips at the default; about 40% more CPU). The
+  comparator-to-flip-flop timing agrees with a 1 ns-step run within 2 ns.
+- Run: hand runs of the top at codes 72 and 96, reset released, 16 us
+  (schematic, typ).
+
+## 14. The trim transient stopped with 'timestep too small'
+
+- Symptom: at 111 us at typ (and in a variant at 99 us, 'trouble with node
+  iref').
+- Cause: floating nodes (the stacked NMOS of off units between two off
+  devices) and an ideal current source on the IREF pin.
+- Fix: rshunt = 1e12 (1 pA a volt from each node) and a tester current
+  source with 1 Gohm and 1 pF at its output.
+- Run: tester trim deck at typ (schematic).
