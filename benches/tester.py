@@ -209,14 +209,15 @@ wrdata ac{n}.dat g""")
 def hd3_deck(code, qcode, f0):
     """20 mV differential peak at f0 from the operating point: HD3_SETTLE
     cycles to settle (tau = Q / (pi f0), about a cycle), HD3_FFT for the FFT.
-    The flip-flop is held in reset, so the default chgtol serves."""
+    Backward Euler as in the trim deck: with second-order steps this deck
+    stopped with 'timestep too small' at slow_cold and fast_hot."""
     return f"""tester: HD3 at f0, 20 mV differential peak
 {common(qcode)}
 {load_sources(code)}
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
 .save v(outp) v(outn)
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear maxord=1 reltol=1e-4 rshunt=1e12
 .control
 tran 2n {(HD3_SETTLE + HD3_FFT) / f0} 0 5n
 wrdata hd3.dat v(outp,outn)

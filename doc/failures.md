@@ -153,3 +153,17 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: rshunt = 1e12 (1 pA a volt from each node) and a tester current
   source with 1 Gohm and 1 pF at its output.
 - Run: tester trim deck at typ (schematic).
+
+## 15. The HD3 transient stopped with 'timestep too small' at slow_cold and fast_hot
+
+- Symptom: the tester's HD3 deck (second-order gear) stopped at 34.5 us
+  ('trouble with node xtop.xrail.x0.vref') at slow_cold and at 1.4 us
+  ('iref') at fast_hot; the tester then exited non-zero and every figure of
+  those corners was void.
+- Cause: the same solver fragility as entry 14, with the comparators
+  switching from the first cycle.
+- Fix: backward Euler in the HD3 deck, as in the trim deck. At typ it gives
+  -59.99 dBc against -60.01 dBc with second-order steps; at fast_hot the deck
+  now runs (-53.8 dBc in a hand run of the same deck).
+- Run: tester at every corner (schematic), hand reruns of the HD3 deck at
+  typ and fast_hot.
