@@ -29,6 +29,21 @@ the 6-bit Q code from the peak gain (two-point step).
 
 RESULTS_TABLE
 
+## Run time
+
+The tester is the critical path of CI: its trim transient (power-up, reset
+release, 83 reference cycles of the trim, a power window: 214 us of circuit
+time with about 700 PSP devices, comparator edges every 330 ns on average)
+takes most of its time. CPU_TABLE
+
+The plan's budget was 10 CPU-minutes a corner for the tester; this first cut
+misses it by about eight times. Backward Euler, which the trim needs so that
+the kit flip-flop is simulated right (doc/failures.md, entry 13), costs about
+1.8 times the second-order steps; the rest is the three comparators' edges
+(each edge costs about 80 steps of a few hundred picoseconds) and the devices
+evaluated at every step. Not done yet: a dummy comparator on V2 that copies
+only the input stage (a third of the edges), fewer code-driver inverters.
+
 ## Set-up and test
 
 ```
