@@ -21,6 +21,7 @@ spice/filter.spice and spice/wigtrim.spice. Prints `name = value` figures and
 exits non-zero when any simulation or measurement fails.
 """
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -34,14 +35,41 @@ FREF = 500e3          # trim reference, Hz
 VREF_PK = 0.060       # trim reference, differential peak, V
 VHD3_PK = 0.020       # HD3 input, differential peak, V
 RSRC = 1e3            # source resistance a side
-T_RAMP = 10e-6        # supply ramp
-T_REL = 30e-6         # RST_N release: ramp plus 20 us (the start-up row) of settling
-N_RUN = 92            # reference cycles simulated after release (DONE is due at 83)
+T_RAMP = 10e-6        # supply ramp (reference settings only)
 QTRIM = 32            # Q code held during the f0 trim
 QSTEP = (32, 48)      # the two Q codes of the Q step
-HD3_SETTLE = 12       # cycles at f0 before the HD3 record
-HD3_FFT = 10          # whole cycles in the HD3 FFT
 LEAD_WINDOW = 5e-9    # the flip-flop's clock-to-Q, with margin
+
+# Simulation settings. FAST is what the sign-off runs. REF keeps the first
+# cut's settings (`make tester-ref`, or --ref): power-up by a supply ramp,
+# backward Euler with reltol 1e-4 and ngspice's trtol of 1 for circuits with
+# event-driven (XSPICE) parts, 12 + 10 cycles of HD3, and the logic's first
+# settling count. doc/tester_speed.md holds both side by side.
+REF = dict(
+    name="ref",
+    ramp=True,             # supply and IREF ramp from 0; release 20 us after the ramp
+    t_rel=30e-6,
+    ns=7,                  # settling cycles a decision in the logic (parameter NS)
+    after_done=9,          # cycles simulated after DONE (power window)
+    options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
+    xtrtol=None,           # ngspice's default: trtol 1 with XSPICE parts
+    tran="10n {t} 0 20n",
+    hd3_settle=12,
+    hd3_fft=10,
+)
+FAST = dict(
+    name="fast",
+    ramp=False,            # the operating point in reset (power-up is the startup row's job)
+    t_rel=2e-6,
+    ns=None,               # the logic's own NS
+    after_done=5,
+    options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
+    xtrtol=7,
+    tran="10n {t} 0 4n",
+    hd3_settle=6,
+    hd3_fft=4,
+)
+SET = REF if "--ref" in sys.argv[1:] else FAST
 
 
 def env(name):
@@ -62,9 +90,28 @@ def fig(name, value):
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def logic_counts():
+    """NS and NV, the logic's settling and vote cycles a decision, read from
+    the parameters of rtl/trim_sar.sv (the reference settings may override NS)."""
+    text = open(os.path.join(ROOT, "rtl/trim_sar.sv")).read()
+    got = {}
+    for name in ("NS", "NV"):
+        m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if not m:
+            sys.exit(f"tester: parameter {name} not found in rtl/trim_sar.sv")
+        got[name] = int(m.group(1))
+    if SET["ns"] is not None:
+        got["NS"] = SET["ns"]
+    return got["NS"], got["NV"]
+
+
 def spiceinit():
     osdi = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
+    if SET["xtrtol"] is not None:
+        # ngspice sets trtol to 1 when a circuit holds XSPICE (event-driven)
+        # parts, here the logic's bridges; xtrtol restores the usual 7
+        lines.append(f"set xtrtol={SET['xtrtol']}")
     lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     with open(os.path.join(WORK, ".spiceinit"), "w") as fh:
         fh.write("\n".join(lines) + "\n")
@@ -133,15 +180,18 @@ Rsn sn inn {RSRC}
 """
 
 
-def trim_deck(vvp):
-    t_end = T_REL + N_RUN / FREF
-    return f"""tester: power-up and f0 trim, whole circuit with trim_sar in d_cosim
+def trim_deck(vvp, n_run):
+    t_rel = SET["t_rel"]
+    t_end = t_rel + n_run / FREF
+    start = ("power-up by a supply ramp" if SET["ramp"]
+             else "from the operating point in reset")
+    return f"""tester: f0 trim {start}, whole circuit with trim_sar in d_cosim
 {common(QTRIM)}
-{supplies(True)}
+{supplies(SET["ramp"])}
 * reference: 500 kHz, 60 mV differential peak
 {source(f"SIN(0 {VREF_PK / 2} {FREF})", f"SIN(0 {-VREF_PK / 2} {FREF})")}
-* RST_N low through the ramp and rail settling, 10 ns edge, 100 ohm
-Vrst rsts 0 PWL(0 0 {T_REL} 0 {T_REL + 10e-9} {VDD})
+* RST_N low until the release, 10 ns edge, 100 ohm
+Vrst rsts 0 PWL(0 0 {t_rel} 0 {t_rel + 10e-9} {VDD})
 Rrst rsts rst_n 100
 * TRIM_EN = 1, CODE_IN = 0 (unused while trimming)
 Vten ten 0 {VDD}
@@ -159,16 +209,17 @@ Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3
 * Solver: 1 Tohm from every node to ground (rshunt), since the off units'
 * stacked NMOS nodes float between two off devices and the run stopped with
 * 'timestep too small' without it. Backward Euler (gear, maxord = 1): with
-* second-order steps the kit flip-flop raced through at the falling clock
-* edge in the simulation, its internal charges (about 1 fC) being below the
-* step control's floor; against a 1 ns-step run at code 72, backward Euler
-* moves the comparator-to-flip-flop timing by 1.3 ns (about 0.1% of f0) and
-* V1's amplitude by -5% (doc/failures.md, entry 13). The tester checks that
-* lead changes only just after rising reference edges (lead_glitches).
+* second-order steps the run stops with 'timestep too small' at the release
+* or the kit flip-flop races through in the simulation (doc/failures.md,
+* entries 13 and 16). The largest step is bounded (see SET) for the same
+* flip-flop: with longer steps between the comparators' edges its latch was
+* seen to settle in the wrong state (doc/tester_speed.md). The tester checks
+* that lead changes only just after rising reference edges (lead_glitches).
 .save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead)
-.options method=gear maxord=1 reltol=1e-4 rshunt=1e12
+.options {SET["options"]}
 .control
-tran 10n {t_end} 0 20n
+tran {SET["tran"].format(t=t_end)}
+rusage all
 let idd = -1 * i(Vdd)
 wrdata trim.dat v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) idd v(lead)
 .endc
@@ -207,8 +258,8 @@ wrdata ac{n}.dat g""")
 
 
 def hd3_deck(code, qcode, f0):
-    """20 mV differential peak at f0 from the operating point: HD3_SETTLE
-    cycles to settle (tau = Q / (pi f0), about a cycle), HD3_FFT for the FFT.
+    """20 mV differential peak at f0 from the operating point: hd3_settle
+    cycles to settle (tau = Q / (pi f0), about a cycle), hd3_fft for the FFT.
     Backward Euler as in the trim deck: with second-order steps this deck
     stopped with 'timestep too small' at slow_cold and fast_hot."""
     return f"""tester: HD3 at f0, 20 mV differential peak
@@ -217,13 +268,27 @@ def hd3_deck(code, qcode, f0):
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
 .save v(outp) v(outn)
-.options method=gear maxord=1 reltol=1e-4 rshunt=1e12
+.options {SET["options"]}
 .control
-tran 2n {(HD3_SETTLE + HD3_FFT) / f0} 0 5n
+tran 2n {(SET["hd3_settle"] + SET["hd3_fft"]) / f0} 0 5n
+rusage all
 wrdata hd3.dat v(outp,outn)
 .endc
 .end
 """
+
+
+_CPU = [0.0]
+
+
+def cpu(total=False):
+    """CPU seconds of the simulations run so far (total) or since the last call."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    now = ru.ru_utime + ru.ru_stime
+    if total:
+        return now
+    delta, _CPU[0] = now - _CPU[0], now
+    return delta
 
 
 def read_ac(n):
@@ -234,14 +299,20 @@ def read_ac(n):
 def main():
     t0 = time.time()
     spiceinit()
+    fig("settings", SET["name"])
+    ns, nv = logic_counts()
     vvp = os.path.join(WORK, "trim_sar.vvp")
-    r = subprocess.run(["iverilog", "-g2012", "-o", vvp, os.path.join(ROOT, "rtl/trim_sar.sv"),
+    r = subprocess.run(["iverilog", "-g2012", f"-Ptrim_sar_cosim.NS={ns}", "-o", vvp,
+                        os.path.join(ROOT, "rtl/trim_sar.sv"),
                         os.path.join(ROOT, "benches/trim_sar_cosim.sv")], capture_output=True, text=True)
     if r.returncode != 0:
         sys.exit(f"tester: iverilog failed: {r.stderr.strip()}")
+    # DONE is due 2 + 8 (NS + NV) + 1 cycles after the release
+    n_run = 2 + 8 * (ns + nv) + 1 + SET["after_done"]
 
-    # 1. power-up and trim
-    run_deck("trim", trim_deck(vvp))
+    # 1. trim
+    run_deck("trim", trim_deck(vvp, n_run))
+    fig("cpu_trim_s", cpu())
     cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 14)
     t, ref, rst, done_v, err_v = cols[0:5]
     obits, idd = cols[5:12], cols[12]
@@ -263,7 +334,7 @@ def main():
     fig("err", err)
     fig("code", code)
     if not done:
-        fig("cycles", N_RUN)
+        fig("cycles", n_run)
         sys.exit("tester: DONE did not rise; the later steps need a trimmed code")
     t_done = float(t_done[0])
     fig("cycles", wm.cycles_between(t, ref, vth, t_rel, t_done))
@@ -290,18 +361,20 @@ wrdata noise.dat onoise_spectrum"""
     f0, q, g = read_ac(0)
     fig("f0_khz", f0 / 1e3)
     fig("f0_err_pct", abs(f0 / FREF - 1) * 100)
+    fig("f0_err_signed_pct", (f0 / FREF - 1) * 100)
     fig("q", q)
     fig("peak_gain", g)
     fn, dn = wm.read_wrdata(os.path.join(WORK, "noise.dat"), 2)
     fig("noise_uvrms", wm.integrate_noise(fn, dn, 1e3, 5e6) * 1e6)
 
     # HD3 at f0 for a 20 mV input
+    fig("cpu_ac_s", cpu())
     run_deck("hd3", hd3_deck(code, qcode, f0))
+    fig("cpu_hd3_s", cpu())
     th, vh = wm.read_wrdata(os.path.join(WORK, "hd3.dat"), 2)
-    fig("hd3_dbc", wm.harmonic_dbc(th, vh, f0, HD3_FFT))
+    fig("hd3_dbc", wm.harmonic_dbc(th, vh, f0, SET["hd3_fft"]))
 
-    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    fig("cpu_s", ru.ru_utime + ru.ru_stime)
+    fig("cpu_s", cpu(total=True))
     fig("wall_s", time.time() - t0)
 
 

@@ -4,12 +4,18 @@
 // so decks list these from the top bit down.
 // in  = {code_in[6:0], lead, trim_en, rst_n, ref_sq}
 // out = {err, done, code_out[6:0], code_b[6:0], code_a[6:0]}
+// NS is passed to the logic; the tester sets it to the logic's own value, or
+// to the first cut's for its reference settings.
 `timescale 1ns / 1ps
-module trim_sar_cosim (
+module trim_sar_cosim #(
+    parameter int NS = 7
+) (
     input  logic [10:0] din,
     output logic [22:0] dout
 );
-  trim_sar u_sar (
+  trim_sar #(
+      .NS(NS)
+  ) u_sar (
       .ref_sq  (din[0]),
       .rst_n   (din[1]),
       .trim_en (din[2]),

@@ -10,15 +10,22 @@
 // still lags: the result is within half a code step of the reference.
 //
 // Sequence (reference cycles): reset release passes a 2-flop synchroniser, then
-// 8 decisions (bits 6..0, then rounding) of NS = 7 settling cycles and NV = 3
-// samples each (majority), then DONE: 2 + 8 x 10 + 1 = 83 cycles (limit 96).
+// 8 decisions (bits 6..0, then rounding) of NS = 5 settling cycles and NV = 3
+// samples each (majority), then DONE: 2 + 8 x 8 + 1 = 67 cycles (limit 96).
+// The code changes at a decision edge E0. The phase flip-flop and this logic
+// share the clock edge, so the lead read at edge Ej is the sample the
+// flip-flop took at E(j-1): the votes read at E(NS+1) .. E(NS+NV) are the
+// samples of E(NS) .. E(NS+NV-1), taken NS to NS+NV-1 cycles after the code
+// changed, and the deciding (second) vote of a split comes NS+1 cycles after
+// it. With tau = Q(32)/pi cycles and Q(32) <= 3.5 at the codes where the
+// decision is close (tau <= 1.1 cycles), NS + 1 = 6 cycles is 5.4 tau.
 // In reset the code is 64, the first trial, so the filter is defined while the
 // supply and rail settle. TRIM_EN is taken only while RST_N is low (a latch
 // open during reset); with TRIM_EN = 0 the arrays take CODE_IN with no clock.
 // ERR: the result is below 40, or the search ended at 127 still lagging.
 `timescale 1ns / 1ps
 module trim_sar #(
-    parameter int NS = 7,  // settling cycles a decision: >= 5 tau, tau = Q(32)/pi cycles
+    parameter int NS = 5,  // settling cycles a decision (see the sequence above)
     parameter int NV = 3   // samples a decision, majority vote (odd)
 ) (
     input  logic       ref_sq,    // squared reference, the clock
