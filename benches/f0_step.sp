@@ -8,7 +8,9 @@ f0_step: gm3 integrator unity-gain frequency at every f0 code 40..127
 * |v(outp,outn) / v(inp,inn)| = 1, then code 72 again at the end.
 * Prints (schematic): max_step_pct, min_step_pct (step k = 100 (f0(k) /
 * f0(k-1) - 1) over k = 41..127), f0_40_khz, f0_127_khz, f0_72_first_khz,
-* f0_72_last_khz.
+* f0_72_last_khz, and f0_ratio_127_40 = f0(127) / f0(40) (127/40 = 3.175 if
+* the node capacitance did not move with the code; the on units' gates,
+* about four times an off unit's, pull it down).
 .include $ROOT/spice/filter.spice
 
 Vdd vdd 0 {vdd}
@@ -100,7 +102,7 @@ XW2N v2n 0 cparasitic c=50f
 * them each code's op converges by plain Newton steps in about 50 ms instead
 * of gmin stepping from zero; they do not move the solution.
 .nodeset v(vddt)=0.81 v(vcm)=0.364 v(inp)=0.364 v(inn)=0.364
-+ v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36 v(xd)=0.344
++ v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36 v(xd)=0.367
 
 .control
 set num_threads=1
@@ -141,6 +143,7 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
   set fprev = "$&fk"
   if $code = 40
     echo "f0_40_khz = $&fk"
+    set f40 = "$&fk"
   end
   if $code = 72
     if $f72a = 0
@@ -150,6 +153,8 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
   end
   if $code = 127
     echo "f0_127_khz = $&fk"
+    let rt = fk/$f40
+    echo "f0_ratio_127_40 = $&rt"
     set fprev = "0"
   end
   destroy all

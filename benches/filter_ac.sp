@@ -1,10 +1,17 @@
 filter_ac: wigtrim filter alone, AC at f0 codes 72, 40, 127 (QCODE 32) and HD3 at code 72
-* Prints (schematic): f0_khz, q, peak_gain (code 72), f0_khz_40, q_40,
-* peak_gain_40, f0_khz_127, q_127, peak_gain_127, v1_cm, v2_cm, vcm, vddt,
-* idd_filter_ua (filter current from VDDT at code 72), hd3_dbc (20 mV
-* differential peak at the code-72 f0), phase_at_f0_deg and f_zero_phase_khz
-* (code 72: the phase of V1 against the input at the peak, and the frequency
-* where it is zero, which the phase-method trim finds).
+* Prints (schematic): f0_khz, q, peak_gain, q_over_g (code 72), f0_khz_40,
+* q_40, peak_gain_40, f0_khz_127, q_127, peak_gain_127, v1_cm, v2_cm, vcm,
+* vddt, idd_ua (supply current of the rail and the filter, code 72),
+* hd3_dbc (20 mV differential peak at the code-72 f0), phase_at_f0_deg and
+* f_zero_phase_khz (code 72: the phase of V1 against the input at the peak,
+* and the frequency where it is zero, which the phase-method trim finds),
+* f_zero_phase_khz_40 and _127, code_500k (the code where the zero-phase
+* frequency is 500 kHz, by linear interpolation between 40, 72 and 127: the
+* filter alone; the top's comparator and buffer inputs put it about 3 codes
+* higher), and, at code 127, q0_127: the Q code where the damping runs out
+* (1/peak gain is linear in the Q code: the line through QCODE 4 and 12
+* crosses zero there), so the lowest stable Q code at code 127 is the next
+* integer above it.
 * f0: peak of |V1/Vin| on a fine log grid, refined by a parabola through the
 * three highest points (in log f); q: f0 over the -3 dB width.
 .include $ROOT/spice/filter.spice
@@ -106,14 +113,14 @@ let v1cm = (v(v1p) + v(v1n))/2
 let v2cm = (v(v2p) + v(v2n))/2
 let vc = v(vcm)
 let vt = v(vddt)
-let idd = -i(Erail)*1e6
+let idd = -i(Vdd)*1e6
 echo "v1_cm = $&v1cm"
 echo "v2_cm = $&v2cm"
 echo "vcm = $&vc"
 echo "vddt = $&vt"
 let vxd = v(xf.xd)
 echo "xd_dummy = $&vxd"
-echo "idd_filter_ua = $&idd"
+echo "idd_ua = $&idd"
 let v1dm = (v(v1p) - v(v1n))*1e3
 let v2dm = (v(v2p) - v(v2n))*1e3
 echo "v1_dm_mv = $&v1dm"
@@ -169,17 +176,89 @@ foreach code 40 127 72
   let fzk = fz/1e3
   if $code = 72
     set f72 = "$&fpk"
+    set fz72 = "$&fzk"
+    let qg = qq/gpk
     echo "f0_khz = $&fpk"
     echo "q = $&qq"
     echo "peak_gain = $&gpk"
+    echo "q_over_g = $&qg"
     echo "phase_at_f0_deg = $&phpk"
     echo "f_zero_phase_khz = $&fzk"
   else
     echo "f0_khz_$code = $&fpk"
     echo "q_$code = $&qq"
     echo "peak_gain_$code = $&gpk"
+    echo "f_zero_phase_khz_$code = $&fzk"
+    if $code = 40
+      set fz40 = "$&fzk"
+    else
+      set fz127 = "$&fzk"
+    end
   end
 end
+* the code whose zero-phase frequency is 500 kHz
+if $fz72 > 500
+  let c5 = 40 + 32*(500 - $fz40)/($fz72 - $fz40)
+else
+  let c5 = 72 + 55*(500 - $fz72)/($fz127 - $fz72)
+end
+echo "code_500k = $&c5"
+* ---- code 127: peak gain at QCODE 4 and 12, the damping's zero crossing ----
+alter va0 dc = $vdl
+alter va1 dc = $vdl
+alter va2 dc = $vdl
+alter va3 dc = $vdl
+alter va4 dc = $vdl
+alter va5 dc = $vdl
+alter va6 dc = $vdl
+alter vab0 dc = 0
+alter vab1 dc = 0
+alter vab2 dc = 0
+alter vab3 dc = 0
+alter vab4 dc = 0
+alter vab5 dc = 0
+alter vab6 dc = 0
+alter vq5 dc = 0
+alter vqb5 dc = $vdl
+set ginv = ( 0 0 )
+foreach qc 4 12
+  if $qc = 4
+    alter vq2 dc = $vdl
+    alter vqb2 dc = 0
+  else
+    alter vq3 dc = $vdl
+    alter vqb3 dc = 0
+  end
+  ac dec 4000 500k 1.5Meg
+  let h = mag(v(v1p,v1n)/v(inp,inn))
+  let gmx = vecmax(h)
+  if $qc = 4
+    set g4 = "$&gmx"
+  else
+    set g12 = "$&gmx"
+  end
+end
+let alpha = (1/$g12 - 1/$g4)/8
+let beta = 1/$g4 - 4*alpha
+let q0 = -beta/alpha
+echo "q0_127 = $&q0"
+* back to QCODE 32 at code 72 for the HD3 run
+alter vq2 dc = 0
+alter vqb2 dc = $vdl
+alter vq3 dc = 0
+alter vqb3 dc = $vdl
+alter vq5 dc = $vdl
+alter vqb5 dc = 0
+alter va0 dc = 0
+alter va1 dc = 0
+alter va2 dc = 0
+alter va4 dc = 0
+alter va5 dc = 0
+alter vab0 dc = $vdl
+alter vab1 dc = $vdl
+alter vab2 dc = $vdl
+alter vab4 dc = $vdl
+alter vab5 dc = $vdl
 * HD3: 20 mV differential peak (10 mV a side) at the code-72 f0; 20 cycles
 * to settle (tau = Q/(pi f0), about 1 cycle), then 10 whole cycles analysed.
 let fin = $f72*1e3

@@ -58,9 +58,10 @@ First review of the plan (R1 to R14)
      - One-shot Q step lands at 3.33-3.40 at slow (C1 > C2, gain read off
        peak, buffer gain below 1, losses bias the formula).
      - serious
-     - V2 dummies (gm2 gate array in the filter, a second comparator and
-       buffer on V2 in the top); peak gain from an AC sweep; two-point Q step
-       (tools/wigmeas.py qcode_two_point)
+     - V2 dummies (gm2 gate array in the filter; replicas of comparator B's
+       first stage and the buffer's driver on V2 in the top, v2_load); peak
+       gain from an AC sweep; two-point Q step (tools/wigmeas.py
+       qcode_two_point)
      - tester.q every corner: run in CI; missed at slow and fast_hot
        (signoff/pending)
    * - R6
@@ -205,8 +206,9 @@ were found sound.
      - minor
      - the dummy is a gm_array6 on QCODE with its drains on a private node
        held at the trip point, so its units are biased as gm2's are
-     - tester.q every corner: run in CI; Q missed at slow and fast_hot for a
-       cause not yet analysed (signoff/pending)
+     - node_cap (C1 against C2, every corner); tester.q every corner: run in
+       CI; Q missed at slow and fast_hot in the first cut, causes and fix in
+       doc/failures.md (entries 16-18), tester not rerun yet (signoff/pending)
    * - V5
      - Power and rail load not recomputed: about 0.16 mW; rail load about
        100 uA at code 0 / QCODE 0 and 170 uA at code 127 in the trim.

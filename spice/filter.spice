@@ -11,7 +11,8 @@
 * Common mode: a cm_ctrl on each pair holds it at the unit trip point.
 * V2 carries a gm2-sized dummy (gates on V2, bits on QCODE like gm2, drains on
 * a private node) so that C1 = C2 with gm2's gate state included; the top level
-* adds on V2 the dummies of comparator B and of the output buffer on V1.
+* adds on V2 replicas of the input stages of comparator B and of the output
+* buffer (v2_load).
 * The code lines (a, b, q) are at VDD level (1 = on), ab, bb, qb complements.
 .subckt filter inp inn v1p v1n v2p v2n a0 a1 a2 a3 a4 a5 a6 ab0 ab1 ab2 ab3 ab4 ab5 ab6
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vddt vss
@@ -23,23 +24,30 @@ XG2 v1p v1n v1p v1n q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vddt vss gm_array6
 XG3 v1p v1n v2p v2n a0 a1 a2 a3 a4 a5 a6 ab0 ab1 ab2 ab3 ab4 ab5 ab6 vddt vss gm3_core
 * gm4: V2 -> V1, crossed (resonator)
 XG4 v2p v2n v1n v1p b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 vddt vss gm_array7
-* C1: the same as C2 in gm3_core (four 31.9 x 31.9 um cap_cmim a side, 6.1 pF,
-* behind an rppd W0.5/L36.8, 19.2 kohm, that cancels the excess phase of gm4
-* and gm2). V1's total is about 23.7 pF at code 72, as V2's.
-XR1P v1p r1p vss rppd w=0.5u l=36.8u
-XC1P r1p vss cap_cmim w=31.9u l=31.9u m=4
-XR1N v1n r1n vss rppd w=0.5u l=36.8u
-XC1N r1n vss cap_cmim w=31.9u l=31.9u m=4
+* C1: the same bank as C2 in gm3_core (four 47.6 x 47.6 um cap_cmim a side,
+* 13.6 pF, behind an rppd W1/L11.5 that cancels the excess phase of gm4 and
+* gm2), plus 19.7 x 19.7 um of cap_cmim (0.59 pF) straight on each V1 node.
+* Why the extra: gm2 has its gates on its own drains, so its gate-drain
+* capacitance and its off units' gate-to-channel capacitance (the channel
+* floats on the drain) are shorted out on V1, while V2's gm2 dummy has its
+* drains on a quiet node (xd) and carries both in full. Without it C2 was
+* 1.9-2.7% above C1 at QCODE 32 over the corners, Q 1-1.3% under the peak
+* gain; with it C1 - C2 is -0.5 to +0.6% (bench node_cap, c_diff_pct).
+XR1P v1p r1p vss rppd w=1u l=11.5u
+XC1P r1p vss cap_cmim w=47.6u l=47.6u m=4
+XR1N v1n r1n vss rppd w=1u l=11.5u
+XC1N r1n vss cap_cmim w=47.6u l=47.6u m=4
+XC1TP v1p vss cap_cmim w=19.7u l=19.7u
+XC1TN v1n vss cap_cmim w=19.7u l=19.7u
 * common mode of each pair
 XCM1 v1p v1n vddt vss cm_ctrl
 XCM2 v2p v2n vddt vss cm_ctrl
 * V2 dummy of gm2: same array, gates on V2, bits on QCODE so that the gate
 * state (an on unit's gate is about four times an off unit's capacitance)
 * follows gm2's. Both sides' drains meet on one private node xd, where the
-* differential currents cancel; a self-loaded 16-unit gm_bit holds xd near the
-* trip point (the dummy's narrow-PMOS units sink more than they source: at
-* QCODE 32 about 1.9 uA, xd 58 mV under the trip point at typ; about 0.12 V
-* under it at QCODE 63), keeping the dummy's NMOS saturated.
+* differential currents cancel; a self-loaded 16-unit gm_bit holds xd at the
+* trip point (3 mV above VCM at typ, QCODE 32, bench filter_ac xd_dummy),
+* keeping the dummy's devices saturated.
 XD2 v2p v2n xd xd q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vddt vss gm_array6
 XDH xd xd xd xd vddt vss vddt vss gm_bit units=16
 * Estimated wire loads (cparasitic follows the cap corner).

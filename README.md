@@ -22,7 +22,7 @@ the 6-bit Q code from the peak gain (two-point step).
                                                 | CLK               | clk
           V1 --> [comparator B] -> out_sq --> [DFF] -> lead --> [trim_sar] -> code_a, code_b, DONE, ERR
  IREF --> [tuned rail: PMOS mirror -> replica units -> level shift -> 5T OTA -> PMOS pass] -> VDDT, VCM
- V2 carries dummies of V1's extra loads (gm2 gate array, comparator and buffer inputs): C1 = C2
+ V2 carries dummies of V1's extra loads (gm2 array, replicas of the comparator and buffer inputs): C1 = C2
 ```
 
 ## Results
@@ -41,8 +41,10 @@ misses it by about eight times. Backward Euler, which the trim needs so that
 the kit flip-flop is simulated right (doc/failures.md, entry 13), costs about
 1.8 times the second-order steps; the rest is the three comparators' edges
 (each edge costs about 80 steps of a few hundred picoseconds) and the devices
-evaluated at every step. Not done yet: a dummy comparator on V2 that copies
-only the input stage (a third of the edges), fewer code-driver inverters.
+evaluated at every step. V2's whole dummy comparator and buffer are now
+replicas of their input stages (spice/v2_load.spice), which do not switch:
+a third of the comparator edges are gone (the tester has not been rerun
+since). Not done yet: fewer code-driver inverters.
 
 ## Set-up and test
 
@@ -63,7 +65,7 @@ built yet is listed, with its reason, in `signoff/pending`.
 
 | folder | what |
 |---|---|
-| spice/ | one block a file (gm_bit, gm_array7, gm_array6, cm_ctrl, gm3_core, filter, tuned_rail, comparator, out_buffer, top wigtrim) |
+| spice/ | one block a file (gm_bit, gm2_bit, gm_array7, gm_array6, cm_ctrl, gm3_core, filter, tuned_rail, comparator, out_buffer, v2_load, top wigtrim) |
 | rtl/ | trim_sar.sv, the synthesisable trim logic |
 | benches/ | ngspice decks and the tester command bench (tester.py); trim_sar_cosim.sv wraps the logic for d_cosim |
 | tools/ | wigmeas.py: f0 and Q from AC data, HD3 by FFT over whole cycles, noise integration, step statistics, the two-point Q step |

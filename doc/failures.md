@@ -167,3 +167,56 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   now runs (-53.8 dBc in a hand run of the same deck).
 - Run: tester at every corner (schematic), hand reruns of the HD3 deck at
   typ and fast_hot.
+
+## 16. Q 3-6% under the peak gain: V1 under VCM raised the buffer's gain (filter, out_buffer)
+
+- Symptom: after the two-point Q step set the peak gain of OUT/IN to 3.0,
+  Q was 2.63-2.85 (tester, five corners); in the same AC sweep Q over peak
+  gain was 0.88-0.95 for OUT/IN but 0.93-0.98 for V1/IN.
+- Cause: the gm2 unit's narrow PMOS (entry 4) trips high, so V1 sat 5-9 mV
+  under VCM. The buffer, fed from V1, then gained 3-6% more than at VCM,
+  and the Q step, reading the gain at OUT, cut the damping by as much.
+  (gm3, its inputs on V1, also drifted about 1.4% from gm1, whose inputs are
+  at VCM; this masked part of entry 17.)
+- Fix: gm2_bit, the unit with both devices weaker by the same factor (NMOS
+  stack L 32 um, PMOS W0.375/L10), which trips with the unit; V1 and V2 now
+  sit within 1.3 mV of VCM and the buffer's gain is -0.2 to +0.9% off.
+- Bench: filter_ac (v1_cm, v2_cm, vcm) at five corners; hand AC runs of the
+  top at the trimmed code with the tester's Q step, OUT/IN against V1/IN.
+
+## 17. Q under the peak gain: the rppd's branch narrows the -3 dB width (filter, gm3_core)
+
+- Symptom: with V1 at VCM, Q over peak gain of V1/IN was still 0.93-0.98;
+  with the rppd shorted it was 1.00 at every corner (hand runs).
+- Cause: the rppd is in series with the MIM part Cm of a node that was 74%
+  gate capacitance; its lead needed x = w R Cm = 0.37, and the branch's
+  susceptance w Cm / (1 + x^2) rises more slowly than w, so the node's
+  susceptance slope (which sets the width) fell below its value over w
+  (which sets f0).
+- Fix: cm_ctrl at the same W/L in NMOS L10 and PMOS L2.5 fingers (an
+  eighth of the gate area), MIM banks of four 47.6 x 47.6 um a side (56% of
+  the node), rppd W1/L11.5 (3.0 kohm): the same lead at code 127 with
+  x = 0.13; q_over_g of V1 0.992-0.995 at code 72 (filter_ac). A shorter rppd
+  (L10) moved the lowest stable Q code at code 127 above the first cut's.
+- Bench: filter_ac at five corners; hand AC runs with the rppd shorted.
+
+## 18. V2's gm2 dummy carries more capacitance than gm2 puts on V1 (filter)
+
+- Symptom: with the fixes of entries 16 and 17, C2 was 1.9-2.7% above C1 at
+  QCODE 32 (node_cap), Q about 1.2% under the peak gain.
+- Cause: gm2 has its gates on its own drains, which shorts its gate-drain
+  capacitance and its off units' gate-to-channel capacitance (the channel of
+  an off unit floats on its drain); the dummy's drains are on a quiet node,
+  so V2 carries both. A copy of gm2 with its drains on V2 matched C1 within
+  0.6%, but damps V2.
+- Fix: 19.7 x 19.7 um of cap_cmim straight on each V1 node (0.59 pF):
+  C1 - C2 is -0.5 to +0.6% at the five corners.
+- Bench: node_cap at five corners.
+
+## 19. filter_ac stopped on a current probe of a source that is not there (bench)
+
+- Symptom: every filter_ac run ended with 'no such function as i' and an
+  empty idd_filter_ua, which voids the run in signoff.
+- Cause: the deck read i(Erail), a source of an older rail.
+- Fix: the supply current of the rail and filter, from Vdd (idd_ua).
+- Bench: filter_ac.
