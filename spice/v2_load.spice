@@ -11,7 +11,8 @@
 * triode as the inside of one long channel. Each replica drives a load
 * scaled the same way, so its gain and Miller part are the copied stage's.
 * Only the stack's top device has a drain overlap on the output, a quarter
-* of the original's: the Miller part is about 0.1% of the node.
+* of the original's: the Miller part, estimated from the overlap, is about
+* 0.1% of the node.
 * Current from VDDT: about 1.2 uA for both replicas and both sides (typ),
 * against 22-24 uA for the whole comparator and buffer it replaces (hand op
 * runs of the top at code 72, QCODE 32, five corners).
