@@ -56,6 +56,7 @@ REF = dict(
     tran="10n {t} 0 20n",
     hd3_settle=12,
     hd3_fft=10,
+    fallback=None,
 )
 FAST = dict(
     name="fast",
@@ -64,10 +65,13 @@ FAST = dict(
     ns=None,               # the logic's own NS
     after_done=5,
     options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
-    xtrtol=7,
-    tran="10n {t} 0 4n",
+    xtrtol=None,           # trtol 7 with XSPICE parts stopped runs (doc/tester_speed.md)
+    tran="10n {t} 0 20n",
     hd3_settle=6,
     hd3_fft=4,
+    # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md):
+    # such a run is done again whole with reltol 3e-4 (about 1.5 times the iterations)
+    fallback=dict(options="method=gear maxord=1 reltol=3e-4 rshunt=1e12"),
 )
 SET = REF if "--ref" in sys.argv[1:] else FAST
 
@@ -117,7 +121,10 @@ def spiceinit():
         fh.write("\n".join(lines) + "\n")
 
 
-def run_deck(name, text):
+def run_deck(name, text, may_stall=False):
+    """Run one deck. A deck that may stall (the trim) returns False when
+    ngspice stopped on 'timestep too small' and nothing else; every other
+    failure ends the tester."""
     path = os.path.join(WORK, name + ".sp")
     with open(path, "w") as fh:
         fh.write(text)
@@ -128,8 +135,13 @@ def run_deck(name, text):
     bad = [ln for ln in body.splitlines()
            if ln.lower().startswith(("error", "fatal")) or "simulation interrupted" in ln.lower()
            or "timestep too small" in ln.lower()]
+    stalled = any("timestep too small" in ln.lower() for ln in bad)
+    if may_stall and stalled:
+        print(f"# tester: {name} stopped with 'timestep too small': {bad[:1]}", flush=True)
+        return False
     if r.returncode != 0 or bad:
         sys.exit(f"tester: ngspice failed on {name} (exit {r.returncode}): {bad[:3]}; see {log}")
+    return True
 
 
 def common(qcode):
@@ -209,12 +221,16 @@ Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3
 * Solver: 1 Tohm from every node to ground (rshunt), since the off units'
 * stacked NMOS nodes float between two off devices and the run stopped with
 * 'timestep too small' without it. Backward Euler (gear, maxord = 1): with
-* second-order steps the run stops with 'timestep too small' at the release
-* or the kit flip-flop races through in the simulation (doc/failures.md,
-* entries 13 and 16). The largest step is bounded (see SET) for the same
-* flip-flop: with longer steps between the comparators' edges its latch was
-* seen to settle in the wrong state (doc/tester_speed.md). The tester checks
-* that lead changes only just after rising reference edges (lead_glitches).
+* second-order steps the run stopped with 'timestep too small' at the
+* release, or the kit flip-flop raced through in the simulation
+* (doc/failures.md, entry 13). reltol 1e-3 (the first cut's 1e-4 did not
+* converge from the operating point in reset); trtol stays at 1, the value
+* ngspice takes when XSPICE parts (the logic's bridges) are present: with 3
+* or 7 the trim stopped with 'timestep too small' within 20 to 46 us, and
+* with steps over 5 ns the flip-flop's latch was seen to flip at other
+* comparators' edges (doc/failures.md, entry 20; doc/tester_speed.md). The
+* tester checks that lead changes only just after rising reference edges
+* (lead_glitches).
 .save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead)
 .options {SET["options"]}
 .control
@@ -260,15 +276,16 @@ wrdata ac{n}.dat g""")
 def hd3_deck(code, qcode, f0):
     """20 mV differential peak at f0 from the operating point: hd3_settle
     cycles to settle (tau = Q / (pi f0), about a cycle), hd3_fft for the FFT.
-    Backward Euler as in the trim deck: with second-order steps this deck
-    stopped with 'timestep too small' at slow_cold and fast_hot."""
+    Backward Euler with reltol 1e-4 (the first cut's settings; with no XSPICE
+    part in this deck ngspice keeps trtol 7): with second-order steps this
+    deck stopped with 'timestep too small' at slow_cold and fast_hot."""
     return f"""tester: HD3 at f0, 20 mV differential peak
 {common(qcode)}
 {load_sources(code)}
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
 .save v(outp) v(outn)
-.options {SET["options"]}
+.options {REF["options"]}
 .control
 tran 2n {(SET["hd3_settle"] + SET["hd3_fft"]) / f0} 0 5n
 rusage all
@@ -299,7 +316,6 @@ def read_ac(n):
 def main():
     t0 = time.time()
     spiceinit()
-    fig("settings", SET["name"])
     ns, nv = logic_counts()
     vvp = os.path.join(WORK, "trim_sar.vvp")
     r = subprocess.run(["iverilog", "-g2012", f"-Ptrim_sar_cosim.NS={ns}", "-o", vvp,
@@ -310,8 +326,15 @@ def main():
     # DONE is due 2 + 8 (NS + NV) + 1 cycles after the release
     n_run = 2 + 8 * (ns + nv) + 1 + SET["after_done"]
 
-    # 1. trim
-    run_deck("trim", trim_deck(vvp, n_run))
+    # 1. trim; with the fast settings a run that stalls ('timestep too small')
+    # is run again whole with the fallback solver settings
+    retries = 0
+    ok = run_deck("trim", trim_deck(vvp, n_run), may_stall=SET["fallback"] is not None)
+    if not ok:
+        retries = 1
+        SET.update(SET["fallback"])
+        run_deck("trim", trim_deck(vvp, n_run))
+    fig("trim_retries", retries)
     fig("cpu_trim_s", cpu())
     cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 14)
     t, ref, rst, done_v, err_v = cols[0:5]

@@ -215,3 +215,178 @@ were found sound.
      - minor
      - pass device and compensation sized for these loads
      - rail_loop both loads and tester.power_mw (0.159 mW at typ): run in CI
+
+Review of the changed plan (V6 to V9)
+-------------------------------------
+
+The changes reviewed: the trim logic's settling count NS from 7 to 5 (C1),
+the damping unit gm2_bit that trips at VCM (C2), cm_ctrl at the same W/L
+with an eighth of the gate area (C3), the larger MIM banks with a 3 kohm
+rppd and the extra MIM on V1 (C4), V2's replicas of the comparator and
+buffer inputs in place of a whole comparator and buffer (C5), and the
+tester's trim from the operating point in reset (C6). One reviewer, given
+the specification, the plan and the changes only, worked the cases by hand
+and with short scratch runs of copies of the blocks (filter alone, ideal
+rail; a behavioural model of the search; a small Gm-C test of backward
+Euler). Found sound: the vote timing (the votes read the samples of edges
+NS to NS+2 after the code change, DONE at the 66th edge), NS = 5 against a
+behavioural model of the search up to Q(32) 4.6 at code 127 (no code lost;
+about 0.05% of f0 left by the largest first step), gm2_bit's trip point
+(1.5-5.7 mV above the unit, V1 within about 0.7 mV of VCM at QCODE 32) and
+Q over peak gain across QCODE 26 to 48 (0.995-0.997), cm_ctrl's conductance
+(80.3-81.2 units, the 1.6x common-mode margin holds), the rppd's
+cancellation at code 127, the replicas' gate area and inversion level (the
+Miller overlap they leave out is about 0.1% of the node), and the start
+from the operating point (the first decision reads code 64 after 8-10
+cycles; the datasheet must keep RST_N low for 20 us after power-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V6
+     - The Q step moves f0 after the trim: gm2's on-unit gate capacitance
+       (and its dummy's on V2) follows QCODE, about -0.19% of f0 a Q code
+       (-0.22% at fast, -0.18% at slow; filter alone). With Q(32) 2.58 at
+       fast the Q step lands near QCODE 27 (+1.1% f0), at slow near 35-36
+       (-0.6%).
+     - serious
+     - not fixed yet: a QCODE-complement dummy array on V1 and V2 (drains
+       on a private node) holds the node capacitance within about 0.04% a
+       code in a scratch run, but adds about 20% to the node and needs the
+       MIM resized and the drawn core redrawn. The tester measures f0 at the
+       final Q code, so the row trim_f0 carries the shift; the trim budget
+       (doc/trim_budget.md) lists it per corner
+     - tester.f0_err_pct every corner (after the Q step)
+   * - V7
+     - The trim locks to V1's zero-phase frequency, not the gain peak: the
+       peak lies above it by +0.73% at fast, +0.34% at typ, +0.06% at slow
+       (filter alone, QCODE 32); gm1's and gm2's unit lags differ (69.7 and
+       107.7 mrad at tt).
+     - minor
+     - carried signed in the trim budget per corner; not changed in the
+       circuit
+     - make large-signal (ac_fz_khz against ac_f0_khz), doc/trim_budget.md
+   * - V8
+     - The lowest stable Q code at code 127 (1) has almost no margin: the
+       damping runs out at QCODE 0.39 (fast) and -0.05 (slow_cold), about
+       1.6 mrad of loop lag a transconductor.
+     - minor
+     - the datasheet states QCODE 2 as the lowest stable Q code at code 127
+     - make nqs (lowest_stable_q_c127), filter_ac (q0_127)
+   * - V9
+     - Backward Euler damps the trim transient: at a 20 ns step it adds
+       w^2 h C / 2 to each node; in a Gm-C test at Q 3 the swing was 16% low
+       (4.5% at 5 ns), so the tester's trim swing, its large-signal bias and
+       its settling are optimistic.
+     - minor
+     - the tester's trim keeps ngspice's trtol of 1, whose steps between
+       edges are 7 ns (median) and under 15 ns at 99% (doc/tester_speed.md);
+       the large-signal term is budgeted from make large-signal, and the
+       first cut's settings (smaller steps) are run side by side at typ and
+       fast_hot (make tester-ref)
+     - make tester-ref, make large-signal
+
+Review of the first cut (W1 to W8)
+----------------------------------
+
+The first cut was run whole in a clean clone (the sign-off, schematic) and
+its netlists, benches and the typ trim waveform were read; each finding has
+its failing case. "Tester" figures below name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - W1
+     - Trimmed f0 +3.92% at fast_hot (code 91) and -1.39% at slow_cold, 0.2-0.3%
+       low elsewhere: 0.08% inside the 4% limit before mismatch.
+     - serious
+     - signed budget per corner from block runs (doc/trim_budget.md, make
+       large-signal, comp-delay, nqs, settling): it reproduces the tester
+       within 0.01% at every corner. Dominant terms: at fast_hot the
+       filter's own large-signal shift at the trim swing (+3.84%; not the
+       unit's gm alone, which gives -0.3 to -0.8%), at slow_cold comparator
+       A's longer delay at 60 mV than B's at 167 mV (-1.69%, 42.6 ns). After
+       the Q fix (gm2_bit, smaller cm_ctrl, larger MIM share) the tester at
+       fast_hot gives +2.69% (code 93; hand run of the tester, schematic).
+       Not fixed yet to the 2% aim: a comparator with more gain before its
+       decision (equal delays at 60 and 170 mV) and the cause of the
+       large-signal shift inside the filter remain open
+     - tester.f0_err_pct every corner; make large-signal
+   * - W2
+     - Q 2.63 (slow) and 2.69 (fast_hot) while the Q step sets the peak gain
+       to 3.0.
+     - serious
+     - three causes found by block runs and fixed (doc/failures.md, entries
+       16-18): V1 under VCM from the narrow-PMOS gm2 unit (gm2_bit trips at
+       VCM), the rppd in series with a small MIM share (cm_ctrl with an
+       eighth of the gate area, MIM 56% of the node, rppd 3 kohm), V2's gm2
+       dummy heavier than gm2 on V1 (extra MIM on V1). Q/G 0.981-0.995 in
+       hand AC runs of the top; tester at fast_hot Q 2.97
+     - tester.q every corner; filter_ac (q_over_g), node_cap
+   * - W3
+     - Tester 4,018-4,567 CPU-s a corner (plan 600); CI 76 min.
+     - serious
+     - profiled (doc/tester_speed.md): ngspice keeps trtol at 1 with XSPICE
+       parts, and raising it stalls the run; most points lie at comparator
+       edges. Changes: the trim from the operating point in reset, reltol
+       1e-3 (a run that stalls is run again at 3e-4), NS = 5, no switching
+       dummy comparator on V2, a shorter power window and HD3 record. On
+       the first cut's circuit the tester gives the same code and f0 as
+       with the first cut's settings (typ: code 75, 498.69 kHz both) at
+       1,196 against 5,033 CPU-s. Still about twice the plan's 600 CPU-s:
+       not met (README, run time)
+     - make tester-ref (doc/runs/), the CI log
+   * - W4
+     - V2's dummy comparator and buffer draw about 25 uA only for their
+       input capacitance.
+     - minor
+     - v2_load: replicas of comparator B's first stage and the buffer's
+       driver with their loads, devices stacked four in series (same gate
+       area and inversion level, 1/16 of the current): 1.2 uA; C1 - C2 -0.5
+       to +0.6%
+     - node_cap every corner (run by hand through signoff, five corners)
+   * - W5
+     - Node capacitance 74% gate: f0(127)/f0(40) 2.80 against 3.18.
+     - minor
+     - f0_step prints f0_ratio_127_40 (2.69 at typ); MIM share now 56%. The
+       ratio is set by the gate capacitance of the units the code switches
+       on, which a larger MIM share does not remove; the model takes C per
+       code (not built yet)
+     - f0_step (30 seeds at typ)
+   * - W6
+     - The phase flip-flop and the logic share the clock edge, so each vote
+       reads the previous edge's sample.
+     - minor
+     - stated in rtl/trim_sar.sv: the votes read the samples taken NS to
+       NS+2 cycles after the code change; NS = 5 from make settling (the
+       largest step, 64 to 96, stays under a quarter code step after 5
+       cycles at every corner) and the changed-plan review (V6 to V9 above)
+     - make settling (doc/results/settling.txt)
+   * - W7
+     - comp_offset and comp_delay include the kit's stdcell netlist by an
+       absolute path; three include conventions in the decks.
+     - minor
+     - kit cells through signoff's cell list in every deck
+     - comp_offset (30 seeds), make comp-delay
+   * - W8
+     - Noise 107-124 uVrms: met, but the contributors are not listed.
+     - minor
+     - not done: ngspice's per-device integrated noise for the kit's OSDI
+       devices did not add up to the total in a hand run at slow (the sum
+       of squares exceeded the total squared many times), so a list from it
+       would be wrong; a split by block from the noise spectra is not built
+       yet. Total at slow: 117.9 uVrms (.noise estimate, hand run of the top
+       at code 90, QCODE 36, schematic)
+     - tester.noise_uvrms every corner

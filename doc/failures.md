@@ -220,3 +220,25 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Cause: the deck read i(Erail), a source of an older rail.
 - Fix: the supply current of the rail and filter, from Vdd (idd_ua).
 - Bench: filter_ac.
+
+## 20. The faster trim transient stopped with 'timestep too small' (tester, simulation)
+
+- Symptom: with ngspice's trtol raised from 1 to 7 (`set xtrtol=7`) the
+  trim transient took a third of the points, but every full-length run
+  stopped with 'Timestep too small ... cause unrecorded': at 20.2 us (typ)
+  and 27.0 us (fast_hot) with a 4 ns largest step, at 46.4 us with 2 ns, at
+  31.7 us with rshunt 1e9, at 22.8 us with trtol 3; more Newton iterations
+  a point (itl4 = 100) stopped at the same 20.2 us. With largest steps over
+  5 ns the kit flip-flop's stored state also flipped at other comparators'
+  edges (lead glitches), in the simulation only.
+- Cause: ngspice lowers trtol to 1 whenever XSPICE parts are present (here
+  the logic's d_cosim and its bridges) because of the event-driven models'
+  timing; raised again, the step control fails where no node is in trouble.
+  The flip-flop's internal charges (about 1 fC) lie under chgtol, so the
+  truncation error does not hold its latch (entry 13).
+- Fix: trtol stays at ngspice's 1; the trim runs from the operating point
+  in reset with backward Euler and reltol 1e-3, at most 20 ns a step: a
+  full run at typ gave the first cut's search (64, 96, 80, 72, 76, 74, 75,
+  rounding to 75), no lead glitch, 337,548 iterations.
+- Run: hand runs of the tester's trim deck at typ and fast_hot (schematic,
+  first cut's circuit); doc/tester_speed.md.

@@ -55,3 +55,31 @@ What the runs show:
   chgtol cures it at twice the points (v11).
 - Second-order steps from the operating point stopped with 'timestep too
   small' at the release (v9, v10).
+
+## Full-length trims with the faster settings
+
+Hand runs of the whole trim (the operating point in reset, release at
+2 us, NS = 5: 146 us) on the first cut's circuit:
+
+| run | corner | settings (backward Euler, reltol 1e-3) | outcome | transient iterations |
+|---|---|---|---|---|
+| tester | typ | trtol 7, largest step 4 ns | stopped at 20.2 us: 'timestep too small, cause unrecorded' | - |
+| tester | fast_hot | trtol 7, largest step 4 ns | stopped at 27.0 us, same message | - |
+| F3 | typ | as above, itl4 = 100 | stopped at 20.2 us | - |
+| F5 | typ | trtol 7, largest step 2 ns | stopped at 46.4 us | 207,358 to there |
+| F6 | typ | trtol 7, 4 ns, rshunt 1e10 (40 us run) | ran | 72,956 |
+| F7 | typ | trtol 7, 4 ns, rshunt 1e9 (40 us run) | stopped at 31.7 us | - |
+| F10 | typ | trtol 3, largest step 10 ns | stopped at 22.8 us | - |
+| F9 | typ | trtol 1 (ngspice's own with XSPICE parts), largest step 20 ns | ran: code 75 by the first cut's search path, 66 cycles, no lead glitch | 337,548 (97,756 points, 40,879 of them rejected) |
+
+So trtol stays at 1 (doc/failures.md, entry 20). The cost that is left is
+the number of comparator edges and the number of cycles:
+- V2's whole dummy comparator switched at every zero crossing of V2; its
+  replacement by replicas of the input stages (spice/v2_load.spice, which
+  draws 1.2 uA and does not switch) removes a third of the edge clusters;
+- NS = 5 settling cycles a decision (from 7): 67 cycles from release to
+  DONE instead of 83 (rtl/trim_sar.sv gives the settling argument);
+- the power window is 2 cycles after DONE (was 7);
+- HD3 settles 6 cycles and takes 4 into the FFT (was 12 and 10); that deck
+  has no XSPICE part, so ngspice's trtol is 7 there, and it keeps the
+  first cut's backward Euler with reltol 1e-4.
