@@ -4,7 +4,6 @@ comp_offset: comparator input offset from a slow differential ramp, up and down
 * read at the comparator's pins; offset = their mean, so that the delay (and any
 * hysteresis) cancels; hysteresis = their difference.
 * out drives the clock pin of a kit flip-flop, as in the IP.
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
 Vdd vdd 0 {vdd}
 * VDDT and VCM from the tuned rail (IREF 1 uA sunk from its pin); a bench
