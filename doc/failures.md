@@ -242,3 +242,59 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   rounding to 75), no lead glitch, 337,548 iterations.
 - Run: hand runs of the tester's trim deck at typ and fast_hot (schematic,
   first cut's circuit); doc/tester_speed.md.
+
+## 21. comp_delay: the tuned rail oscillated with one comparator as its only load (bench)
+
+- Symptom: VDDT swung 0.68-0.94 V at about 450 kHz; delay60 read 9.2 ns with
+  edges every 2117 ns, so the delays were void.
+- Cause: the rail is stable only under its real load; one comparator draws
+  about 10 uA.
+- Fix: the bench loads the rail with both cm_ctrl and the buffer (about
+  45 uA). Even so each comparator edge moves VDDT by 17-38 mV peak to peak.
+- Bench: comp_delay, typ (schematic).
+
+## 22. Comparator delay depends on amplitude and input common mode (comparator, not fixed)
+
+- Symptom: B at 180 mV is 7-18 ns faster than A at 60 mV; about 3 ns a mV
+  of common mode under VCM on the rising edge. Entry 8's 3.8-4.1 ns came
+  from an averaged-edge bench that hid it.
+- Cause: a chain gain of about 8 x 4 before the decision leaves a long
+  slewing time at 60 mV; the preamp's common-mode gain (8) times the second
+  stage's (4).
+- Fix: none yet (doc/design_review.rst, W1).
+- Bench: make comp-delay, five corners (schematic).
+
+## 23. Trimmed f0 +3.9% at fast_hot: the filter's large-signal f0 (filter, not fixed)
+
+- Symptom: at the trim's swing (V1 144 mV differential peak, code 91) V1 is
+  in phase with the pins at 499 kHz, against 518 kHz by AC; the tester's AC
+  reads f0 3.8% above the trimmed point.
+- Cause: in the filter itself (the same with ideal VDDT and VCM, without
+  comparators or buffers, and with a balanced gm2 unit); the unit's own gm
+  and gate charge against swing give only -0.3 to -0.8%. Not separated yet:
+  the common-mode loop under swing, the off units' gates, V2's swing at the
+  lowest VDDT.
+- Fix: not yet. With the Q fix (entries 16-18) the tester reads +2.69% at
+  fast_hot (code 93). On a copy, gm1 at 3/8 of the code during the trim
+  (a third code bus) halves the swing and the term (+1.3%).
+- Bench: make large-signal and hand variants at fast_hot (schematic).
+
+## 24. Trimmed f0 -1.4% at slow_cold: comparator A later than B (comparator, not fixed)
+
+- Symptom: in situ B's rising edge comes 42.6 ns before A's (67.5 against
+  25.0 ns), the flip-flop sees a 134 mrad lead and the search stops 1.69%
+  low.
+- Cause: open; giving B A's amplitude and common mode on a copy left -1.62%.
+- Fix: none yet.
+- Bench: make large-signal, slow_cold (schematic).
+
+## 25. rfmode = 1 is not a switch for the channel's lag alone (bench)
+
+- Symptom: with rfmode = 1 the unit lagged 167-198 mrad at 500 kHz and f0 at
+  code 72 fell to 287 kHz.
+- Cause: the kit's rfmode = 1 also applies the RF layout's charge geometry
+  (dwq about +0.48 um), which makes a W0.15 device's gate charge about four
+  times larger; the non-quasi-static lag alone is about -1.4 mrad.
+- Fix: benches/nqs.sp isolates the lag with altermod; no bench uses
+  rfmode = 1 as an NQS switch.
+- Bench: make nqs, five corners (schematic).

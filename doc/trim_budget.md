@@ -1,5 +1,9 @@
 # Trim error budget of the on-chip f0 trim
 
+All runs below are of the first cut's circuit (before the Q fix of
+doc/failures.md entries 16-18, with V2's whole dummy comparator and
+buffer, NS = 7); the tester after the Q fix is in the README.
+
 The trimmed f0 error of the tester (bench tester, schematic, first cut, no
 mismatch) split into signed terms from block runs at each corner's trimmed
 code, QCODE 32 and the 60 mV reference. Positive: f0 above 500 kHz. Every
@@ -259,17 +263,20 @@ the pins, cycle by cycle, less its settled value (gear 2, 4 ns step):
 | trimmed -> +1 code: residual 3 cycles after, mrad | -0.50 | -0.44 | -0.82 | -0.82 | -0.47 |
 | cycles to stay under 1/4 code step: 64->96 / 96->c / c->c+1 | 5 / 2 / 2 | 5 / 3 / 2 | 5 / 2 / 2 | 5 / 2 / 2 | 4 / 3 / 2 |
 | cycles to stay under 1/10 code step: 64->96 / 96->c / c->c+1 | 5 / 4 / 2 | 5 / 3 / 2 | 5 / 3 / 2 | 6 / 5 / 2 | 4 / 3 / 2 |
-| NS supported (1/4 step within NS - 1 cycles) | 6 | 6 | 6 | 6 | 5 |
+| cycles needed by the largest step (1/4 code step) | 5 | 5 | 5 | 5 | 4 |
 
-Each vote takes the flip-flop's sample of the previous edge, so a decision's
-first vote sees NS - 1 cycles of settling, and the three votes see NS - 1,
-NS and NS + 1. Against a quarter of a code step, the largest step settles in
-4 to 5 cycles, the others in 2 to 3: NS = 6 is enough at every corner (5 at
-fast_hot). Today's NS = 7 leaves 6 cycles: the residual after the largest
-step is then at most 3.7 mrad (slow_cold, 5% of a code step), and a tenth of
-a step is reached within 6 cycles at every corner. So NS = 7 holds with
-margin; NS = 6 would still hold a quarter step and save 8 cycles (75 in
-all). The residual rings rather than decays at the high codes (typ, fast,
+How many cycles a vote's sample has settled: in rtl/trim_sar.sv the code
+changes at a decision edge E0 and the logic reads, at each edge, the sample
+the flip-flop took at the edge before; the votes are read at E(NS+1) to
+E(NS+3), so they are the samples taken NS, NS+1 and NS+2 cycles after the
+code changed (read from the RTL and checked in the changed-plan review, V6
+to V9 of doc/design_review.rst; this budget's first draft counted one cycle
+fewer). Against a quarter of a code step the largest step (64 -> 96)
+settles in 4 to 5 cycles and the others in 2 to 3, so NS = 5 holds a
+quarter step at the first vote and a tenth of a step (6 cycles at
+slow_cold) at the second, which decides a split vote. The logic now uses
+NS = 5 (67 cycles from release to DONE; it was 7).
+The residual rings rather than decays at the high codes (typ, fast,
 slow_cold after 64 -> 96): the filter's own frequency there (f0(96) about
 600 to 660 kHz) beats against the reference. Not included: the
 comparators' delay settling with V1's amplitude (it follows the same
