@@ -3,7 +3,7 @@ BENCH  ?= tester
 CORNER ?= typ
 CONFIG := signoff/wigtrim.toml
 
-.PHONY: test unit signoff sim deps
+.PHONY: test unit signoff sim deps layout
 
 # What CI runs: the measurement code's tests, then the whole sign-off, then
 # the list of what is not met yet.
@@ -26,3 +26,9 @@ deps:
 	@for t in ngspice iverilog signoff python3; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
 	@python3 -c "import numpy" || { echo "missing: numpy"; exit 1; }
 	@echo "tools present"
+
+# The drawn gm3 core (layout/gm3_core.py, IHP PCells) -> build/gds/gm3_core.gds;
+# signoff/gm3_core.toml checks it (DRC, LVS, f0_step on the extracted core).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py
