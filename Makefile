@@ -5,10 +5,11 @@ CONFIG := signoff/wigtrim.toml
 
 .PHONY: test unit signoff sim deps layout
 
-# What CI runs: the measurement code's tests, then the whole sign-off, then
-# the list of what is not met yet.
-test: unit
-	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+# What CI runs: the measurement code's tests, the drawn core's GDS, then the
+# whole sign-off of each configuration, then the list of what is not met yet.
+CONFIGS := $(CONFIG) signoff/gm3_core.toml
+test: unit layout
+	@rc=0; for c in $(CONFIGS); do signoff run $$c || rc=$$?; done; \
 	echo "---- signoff/pending: not met or not built yet ----"; \
 	cat signoff/pending; exit $$rc
 
@@ -23,7 +24,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 deps:
-	@for t in ngspice iverilog signoff python3; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
+	@for t in ngspice iverilog signoff python3 klayout magic netgen; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
 	@python3 -c "import numpy" || { echo "missing: numpy"; exit 1; }
 	@echo "tools present"
 

@@ -17,15 +17,16 @@
 # node (vertical Metal2 tracks, one per bit), so that each bit is the
 # schematic's one instance with m = units (netgen merges parallel devices,
 # not series stacks with private nodes).
-# C2: per side NCAP cap_cmim behind one rppd, in a 2 x 4 common-centroid bank
-# above the array; bottom plates (Metal5) on vss, top plates (TopMetal1) on
-# the rppd.
+# C2: per side NCAP cap_cmim behind one rppd, in a common-centroid bank of
+# 2 rows x NCAP above the array (lower row p n n p p n ..., upper row the
+# complement); bottom plates (Metal5) on vss, top plates (TopMetal1) on the
+# rppd.
 import os
 import pya
 
 # ---- Sizes of C2 (the schematic's values; another study may change them) ----
 CAP_W = 31.9      # um, cap_cmim side (square)
-NCAP = 4          # cap_cmim per side (2 x 4 bank: NCAP must be 4)
+NCAP = 4          # cap_cmim per side, in a bank of 2 rows x NCAP columns (NCAP even, >= 2)
 RPPD_W = 0.5      # um
 RPPD_L = 36.8     # um
 
@@ -175,7 +176,7 @@ def side(s):
     def ssq(layer, x, y, a):
         sq(layer, X(x), y, a)
 
-    def dev(cell, x, y, length):
+    def dev(cell, x, y):
         # p side: origin at x; n side: the mirrored device spans -x-length..-x
         if s > 0:
             place(cell, x, y)
@@ -199,11 +200,11 @@ def draw_side(s, name):
     ys = [(YD_BOT, None)] + [(row_y(i), ROWBITS[i]) for i in range(NROW)] + [(YD_TOP, None)]
     for y, bit in ys:
         dummy = bit is None
-        dev(NM_SW, X_NSW, y, SW_LEN)
-        dev(NM_L, X_NA, y, NL_LEN)
-        dev(NM_L, X_NB, y, NL_LEN)
-        dev(PM_L, X_P, y, PL_LEN)
-        dev(PM_SW, X_PSW, y, SW_LEN)
+        dev(NM_SW, X_NSW, y)
+        dev(NM_L, X_NA, y)
+        dev(NM_L, X_NB, y)
+        dev(PM_L, X_P, y)
+        dev(PM_SW, X_PSW, y)
         # NSW gate: pad and a Metal1 bar to the en track (dummy: to vss line)
         xg = gate_pad(sbox, ssq, X_NSW, y)
         x_vss = X_NSW + SW_C[0]
@@ -359,21 +360,24 @@ draw_middle()
 # ---- C2: rppd and the cap_cmim bank ----------------------------------------
 RES = pcell("rppd", w=f"{RPPD_W}u", l=f"{RPPD_L}u", b="0")
 CAP = pcell("cmim", w=f"{CAP_W}u", l=f"{CAP_W}u")
-assert NCAP == 4, "the 2 x 4 common-centroid bank is drawn for four cap_cmim a side"
+assert NCAP >= 2 and NCAP % 2 == 0, "the common-centroid bank takes an even number of cap_cmim a side"
 
 y_res = Y_RING_TOP[1] + 4.0                  # rppd origin (its body starts here)
 y_res_top = y_res + RPPD_L + 0.28            # centre of its far contact pad
-y_bank = y_res_top + 8.0                     # bottom edge of the cap bank's lower row (MIM)
 GAP_X = 2.0                                  # between MIMs of a row
 GAP_Y = 7.0                                  # between the rows: the n/p middle corridor
-cols = [(-2 + c) * (CAP_W + GAP_X) + GAP_X / 2 for c in range(4)]   # left edges of the MIMs
+cols = [(c - NCAP / 2) * (CAP_W + GAP_X) + GAP_X / 2 for c in range(NCAP)]   # left edges of the MIMs
+# which side each cap belongs to: row 0 (lower) p n n p p n ..., row 1 (upper) the complement
+OWN = {(r, c): "pn"[(c % 4 in (1, 2)) ^ r] for r in (0, 1) for c in range(NCAP)}
+# bottom edge of the lower row (MIM): the n corridor under the bank must clear
+# the top of the p rppd's TopMetal1 column where it reaches over x = X_OUTLINE
+x_n_low = max(cols[c] for (r, c), o in OWN.items() if (r, o) == (0, "n")) + CAP_W / 2 + 3
+y_bank = y_res_top + (8.0 if x_n_low < X_OUTLINE - 1.2 - 1.7 else 12.0)
 rows = [y_bank, y_bank + CAP_W + GAP_Y]
-# which side each cap belongs to: row 0 (lower): p n n p; row 1 (upper): n p p n
-OWN = {(0, 0): "p", (0, 1): "n", (0, 2): "n", (0, 3): "p", (1, 0): "n", (1, 1): "p", (1, 2): "p", (1, 3): "n"}
 for (r, c), _ in OWN.items():
     place(CAP, cols[c], rows[r])
 # bottom plates: one Metal5 plane on vss
-x_lo, x_hi = cols[0] - 0.6, cols[3] + CAP_W + 0.6
+x_lo, x_hi = cols[0] - 0.6, cols[-1] + CAP_W + 0.6
 box("Metal5", x_lo, rows[0] - 0.6, x_hi, rows[1] + CAP_W + 0.6)
 # its tie to the p-tap ring's top side at x = 0 (a Metal5 leg and a via stack)
 ytie = sum(Y_RING_TOP) / 2
@@ -403,8 +407,8 @@ for (r, c), o in OWN.items():
             box("TopMetal1", xc - 3, rows[1] + CAP_W - 1.0, xc + 3, y_up)
 box("TopMetal1", x_right - TM, y_low - 4.0 - TM, x_right, y_mid + TM / 2)
 # n: lower corridor (under row 0, stubs up to its row-0 caps), upper corridor, left corridor
-box("TopMetal1", x_left, y_low - TM / 2, cols[2] + CAP_W / 2 + 3, y_low + TM / 2)
-box("TopMetal1", x_left, y_up - TM / 2, cols[3] + CAP_W / 2 + 3, y_up + TM / 2)
+box("TopMetal1", x_left, y_low - TM / 2, x_n_low, y_low + TM / 2)
+box("TopMetal1", x_left, y_up - TM / 2, max(cols[c] for (r, c), o in OWN.items() if (r, o) == (1, "n")) + CAP_W / 2 + 3, y_up + TM / 2)
 box("TopMetal1", x_left, y_low - TM / 2, x_left + TM, y_up + TM / 2)
 # p's return under the bank, below the n corridor
 box("TopMetal1", X_OUTLINE - TM / 2, y_low - 4.0 - TM, x_right, y_low - 4.0)
