@@ -3,12 +3,17 @@ BENCH  ?= tester
 CORNER ?= typ
 CONFIG := signoff/wigtrim.toml
 
-.PHONY: test unit signoff sim deps tester-ref large-signal gm-swing nqs comp-delay settling budget
+.PHONY: test unit signoff sim deps layout tester-ref large-signal gm-swing nqs comp-delay settling budget
 
-# What CI runs: the measurement code's tests, then the whole sign-off, then
-# the list of what is not met yet.
-test: unit
-	@rc=0; signoff run $(CONFIG) || rc=$$?; \
+# What CI runs: the measurement code's tests, the drawn core's GDS, then the
+# whole sign-off of each configuration, then the list of what is not met yet.
+# The two configurations run side by side (the tester's five corners and the
+# extracted core's 30 seeds are the long runs), on five and three cores.
+test: unit layout
+	@rc=0; signoff run -j 5 $(CONFIG) > build/signoff_wigtrim.log 2>&1 & p1=$$!; \
+	signoff run -j 3 signoff/gm3_core.toml > build/signoff_gm3_core.log 2>&1 & p2=$$!; \
+	wait $$p1 || rc=$$?; wait $$p2 || rc=$$?; \
+	cat build/signoff_wigtrim.log build/signoff_gm3_core.log; \
 	echo "---- signoff/pending: not met or not built yet ----"; \
 	cat signoff/pending; exit $$rc
 
@@ -23,7 +28,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 deps:
-	@for t in ngspice iverilog signoff python3; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
+	@for t in ngspice iverilog signoff python3 klayout magic netgen; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
 	@python3 -c "import numpy" || { echo "missing: numpy"; exit 1; }
 	@echo "tools present"
 
@@ -79,3 +84,9 @@ settling:
 	$(call record,settling,settling)
 
 budget: large-signal gm-swing nqs comp-delay settling
+
+# The drawn gm3 core (layout/gm3_core.py, IHP PCells) -> build/gds/gm3_core.gds;
+# signoff/gm3_core.toml checks it (DRC, LVS, f0_step on the extracted core).
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py

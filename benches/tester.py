@@ -137,7 +137,9 @@ def run_deck(name, text, may_stall=False):
            or "timestep too small" in ln.lower()]
     stalled = any("timestep too small" in ln.lower() for ln in bad)
     if may_stall and stalled:
-        print(f"# tester: {name} stopped with 'timestep too small': {bad[:1]}", flush=True)
+        # kept out of stdout, whose every line must be a figure
+        with open(os.path.join(WORK, name + ".stalled"), "w") as fh:
+            fh.write("\n".join(bad) + "\n")
         return False
     if r.returncode != 0 or bad:
         sys.exit(f"tester: ngspice failed on {name} (exit {r.returncode}): {bad[:3]}; see {log}")

@@ -298,3 +298,49 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: benches/nqs.sp isolates the lag with altermod; no bench uses
   rfmode = 1 as an NQS switch.
 - Bench: make nqs, five corners (schematic).
+
+## 26. f0_step on the extracted core costs 220 CPU-s a seed (gm3_core layout, bench)
+
+- Symptom: 220 CPU-s a seed on the extracted core against about 9 s on the
+  schematic (plan: 10 s); the planted layout fault's 30-seed f0_step rerun
+  reached signoff's 60-minute limit after 20 seeds.
+- Cause: 1,290 MOS devices (one a unit) against one instance a bit, and
+  each code's operating point fails plain Newton and takes gmin stepping
+  (about 260 iterations, 2.4 s a code against 0.28 s). KLU was only 1.4
+  times faster; merging each bit's units into one instance (29 s a seed)
+  brings back one mismatch draw a bit.
+- Fix: open (better starting points for each code's operating point, fewer
+  AC points near the crossing). The f0_step part of the layout fault waits
+  (signoff/pending); patience = 3 in signoff/gm3_core.toml.
+- Bench: f0_step in signoff/gm3_core.toml (extracted, typ).
+
+## 27. First passes of the drawn core failed DRC and LVS (gm3_core layout)
+
+- Symptom: DRC M1.d, V1.c1, pSD.b, Gat.b, LU.b and CntB errors; LVS 30
+  PMOS against 28, r2p not joined to its caps; with six caps a side r2p
+  shorted to r2n.
+- Cause: the PCells' contact pads under the Metal1 minimum area; gate bars
+  narrower than Via1; pSD gaps at the 1.2 um row pitch; gate pads near the
+  next row's poly; NMOS up to 33 um from a substrate tie; contacts merged at
+  ring corners; two enb tracks ending below the top row's via; a TopMetal1
+  column missing its TopVia1; a corridor under a wider bank crossing the
+  other side's rppd column.
+- Fix: Metal1 pads, taller gate bars, one pSD over all PMOS rows, moved gate
+  pads, a p-tap column down the middle, contacts clear of the corners,
+  longer tracks, a column over both vias, the bank raised when needed.
+- Bench: signoff run signoff/gm3_core.toml --only drc,lvs.
+
+## 28. HD3 at OUT fell 10-16 dB after the Q fix (top, not analysed)
+
+- Symptom: the tester's HD3 (20 mV at f0) is -45.7 dBc at slow, -44.7 at
+  fast and -49.1 at fast_hot, against -61.0, -57.6 and -53.8 in the first
+  cut; filter_ac (the filter alone, V1, code 72) gives -72 to -83 dBc.
+  The binding row (-36 dBc) holds; the stretch row (-45 dBc) is missed at
+  fast.
+- Cause: not found yet. A 22-cycle record at slow gives the same -45.7 dBc
+  as the tester's 10 cycles, so it is not the shorter record. The parts
+  changed in the top and not in filter_ac are V2's replicas (v2_load, whose
+  stacked devices' gate capacitance may be less linear than the whole
+  copies') and V1's common mode at the buffer's input.
+- Fix: none yet.
+- Bench: tester (hand runs at slow, fast, fast_hot, schematic).
