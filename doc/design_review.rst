@@ -58,8 +58,8 @@ First review of the plan (R1 to R14)
      - One-shot Q step lands at 3.33-3.40 at slow (C1 > C2, gain read off
        peak, buffer gain below 1, losses bias the formula).
      - serious
-     - V2 dummies (gm2 gate array in the filter; replicas of comparator B's
-       first stage and the buffer's driver on V2 in the top, v2_load); peak
+     - V2 dummies (gm2 array in the filter; a second comparator and buffer
+       on V2 in the top); peak
        gain from an AC sweep; two-point Q step (tools/wigmeas.py
        qcode_two_point)
      - tester.q every corner: run in CI; missed at slow and fast_hot
@@ -236,7 +236,8 @@ about 0.05% of f0 left by the largest first step), gm2_bit's trip point
 Q over peak gain across QCODE 26 to 48 (0.995-0.997), cm_ctrl's conductance
 (80.3-81.2 units, the 1.6x common-mode margin holds), the rppd's
 cancellation at code 127, the replicas' gate area and inversion level (the
-Miller overlap they leave out is about 0.1% of the node), and the start
+Miller overlap they leave out is about 0.1% of the node; the replicas were
+later withdrawn for their distortion, W4 below), and the start
 from the operating point (the first decision reads code 64 after 8-10
 cycles; the datasheet must keep RST_N low for 20 us after power-up).
 
@@ -352,11 +353,16 @@ its failing case. "Tester" figures below name the run that made them.
      - V2's dummy comparator and buffer draw about 25 uA only for their
        input capacitance.
      - minor
-     - v2_load: replicas of comparator B's first stage and the buffer's
-       driver with their loads, devices stacked four in series (same gate
-       area and inversion level, 1/16 of the current): 1.2 uA; C1 - C2 -0.5
-       to +0.6%
-     - node_cap every corner (run by hand through signoff, five corners)
+     - tried and withdrawn: replicas of comparator B's first stage and the
+       buffer's driver with their loads, devices stacked four in series
+       (same gate area and inversion level, 1/16 of the current) drew 1.2 uA
+       and held C1 - C2 within 0.6% (node_cap, five corners), but HD3 at OUT
+       fell to -44.6 (typ), -45.7 (slow), -44.7 (fast), -40.8 (slow_cold) and
+       -49.1 dBc (fast_hot) in the tester; at fast the whole copies give
+       -60.3, the comparator replica alone -47.3, the buffer replica alone
+       -54.6 (hand runs of the tester's HD3 deck). The whole copies stay;
+       a replica that keeps the copied stage's linearity is not built yet
+     - tester.hd3_dbc every corner; doc/failures.md, entry 28
    * - W5
      - Node capacitance 74% gate: f0(127)/f0(40) 2.80 against 3.18.
      - minor

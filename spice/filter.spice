@@ -11,8 +11,7 @@
 * Common mode: a cm_ctrl on each pair holds it at the unit trip point.
 * V2 carries a gm2-sized dummy (gates on V2, bits on QCODE like gm2, drains on
 * a private node) so that C1 = C2 with gm2's gate state included; the top level
-* adds on V2 replicas of the input stages of comparator B and of the output
-* buffer (v2_load).
+* adds on V2 a second comparator and a second output buffer as dummies.
 * The code lines (a, b, q) are at VDD level (1 = on), ab, bb, qb complements.
 .subckt filter inp inn v1p v1n v2p v2n a0 a1 a2 a3 a4 a5 a6 ab0 ab1 ab2 ab3 ab4 ab5 ab6
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 q0 q1 q2 q3 q4 q5 qb0 qb1 qb2 qb3 qb4 qb5 vddt vss

@@ -75,16 +75,15 @@ XcmpA inp inn ref_sq vddt vdd vss comparator
 XcmpB v1p v1n out_sq vddt vdd vss comparator
 * output buffer, gain -1 from V1, drives the demodulator's 1 pF a side
 Xbuf v1p v1n outp outn vddt vss out_buffer
-* V2 load: replicas of comparator B's first stage and of the buffer's driver,
-* each with its load at the same gain, so that V2 carries the input
-* capacitance (Miller part included) that they put on V1 and C1 = C2 (design
-* review R5). The first cut hung a whole comparator and buffer here, which drew
-* 22-24 uA (a fifth of the supply) and switched at every zero crossing of V2;
-* the replicas keep gate area and inversion level at 1/16 of the current
-* (about 1.2 uA; hand op runs of the top) and do not switch. With them V2
-* holds 0.04 pF less than with the whole copies, and C1 - C2 is -0.5 to +0.6%
-* at every corner (bench node_cap).
-Xv2l v2p v2n vddt vss v2_load
+* V2 dummies: the same comparator and buffer inputs on V2, so C1 = C2
+* (design review R5); their outputs are left unloaded, since the input
+* capacitance and kickback do not depend on it at 500 kHz. They draw about
+* 22 uA; replicas of the input stages at 1/16 of the current (about 1.2 uA)
+* held C1 - C2 within 0.6% but made HD3 at OUT 10-20 dB worse (-44.7 against
+* -60.3 dBc at fast, hand runs of the tester's HD3 deck; doc/failures.md,
+* entry 28), so the whole copies stay.
+XcmpD v2p v2n dmy_sq vddt vdd vss comparator
+XbufD v2p v2n dmy_op dmy_on vddt vss out_buffer
 
 * phase flip-flop: samples the squared output on each rising reference edge
 Xdff lead ref_sq out_sq rst_n vdd vss sg13g2_dfrbpq_1

@@ -22,29 +22,54 @@ the 6-bit Q code from the peak gain (two-point step).
                                                 | CLK               | clk
           V1 --> [comparator B] -> out_sq --> [DFF] -> lead --> [trim_sar] -> code_a, code_b, DONE, ERR
  IREF --> [tuned rail: PMOS mirror -> replica units -> level shift -> 5T OTA -> PMOS pass] -> VDDT, VCM
- V2 carries dummies of V1's extra loads (gm2 array, replicas of the comparator and buffer inputs): C1 = C2
+ V2 carries dummies of V1's extra loads (gm2 array, a second comparator and buffer): C1 = C2
 ```
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures of the tester (the production sequence on the whole
+circuit at transistor level) from hand runs of `signoff sim
+signoff/wigtrim.toml tester --corner C` with V2's replica loads, which were
+then withdrawn (doc/failures.md, entry 28); every figure but HD3 depends on
+them by less than the run-to-run step of the code. CI's `signoff run` (the
+whole sign-off, with the whole V2 dummies) prints the figures of record in
+its log. Limits are the specification's.
+
+| corner | code | cycles | f0 error (signed) | Q | Q code | noise, uVrms (.noise estimate) | power, mW | tester CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| typ | 75 | 66 | +0.34% | 2.95 | 32 | 114.2 | 0.125 | 2,679 (trim rerun at reltol 3e-4) |
+| slow | 91 | 66 | +0.00% | 2.94 | 37 | 118.1 | 0.123 | 1,055 |
+| fast | 63 | 66 | +1.45% | 2.99 | 27 | 112.1 | 0.125 | 2,166 (rerun) |
+| slow_cold | 63 | 66 | -0.24% | 2.99 | 29 | 114.9 | 0.118 | 2,671 (rerun) |
+| fast_hot | 93 | 66 | +2.69% | 2.97 | 33 | 115.0 | 0.116 | 1,024 |
+| limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= 150 | <= 0.3 (typ) | plan: 600 |
+
+HD3 at f0 for 20 mV: -57.6 to -61.6 dBc in the first cut (whole V2
+dummies, which the design has again); -60.3 dBc at fast in a hand run of
+the tester's HD3 deck on today's circuit. Other rows (schematic, CI runs of
+the first cut unless named): comparator offset sigma 1.33 mV (30 seeds;
+limit 2.5); largest f0 step 2.28% with no mismatch (f0_step, typ, after the
+Q fix); on the extracted drawn core 2.31-2.39% over 30 seeds (first drawing,
+doc/gm3_core_layout.md); rail phase margin 71-84 degrees; start-up within
+5.6 us. The trim's error terms per corner are in doc/trim_budget.md.
 
 ## Run time
 
-The tester is the critical path of CI: its trim transient (power-up, reset
-release, 83 reference cycles of the trim, a power window: 214 us of circuit
-time with about 700 PSP devices, comparator edges every 330 ns on average)
-takes most of its time. CPU_TABLE
-
-The plan's budget was 10 CPU-minutes a corner for the tester; this first cut
-misses it by about eight times. Backward Euler, which the trim needs so that
-the kit flip-flop is simulated right (doc/failures.md, entry 13), costs about
-1.8 times the second-order steps; the rest is the three comparators' edges
-(each edge costs about 80 steps of a few hundred picoseconds) and the devices
-evaluated at every step. V2's whole dummy comparator and buffer are now
-replicas of their input stages (spice/v2_load.spice), which do not switch:
-a third of the comparator edges are gone (the tester has not been rerun
-since). Not done yet: fewer code-driver inverters.
+The tester is the critical path of CI: its trim transient (the operating
+point in reset, release, 66 reference cycles of the trim, a two-cycle power
+window: 146 us of circuit time with about 700 PSP devices and the logic in
+d_cosim) takes most of its time. The first cut's tester took 4,018 to 4,567
+CPU-s a corner (CI 76 min wall, 379 CPU-min). Today: 1,024 to 2,679 CPU-s
+a corner in the hand runs above, so the plan's 600 CPU-s is still missed.
+ngspice keeps trtol at 1 when XSPICE parts are present, and the runs that
+raised it stalled; reltol 1e-3 from the operating point stalls in some runs,
+which are then run again whole at reltol 3e-4 (trim_retries = 1). On the
+first cut's circuit the faster settings gave the same code and f0 as the
+first cut's at typ (code 75, 498.69 kHz both; 1,196 against 5,033 CPU-s).
+doc/tester_speed.md has the profile, every variant tried and the side-by-side
+figures; `make tester-ref` runs the first cut's settings. CI wall time and
+total CPU of the last clean-clone run are in its log (the closing line of
+`.ci/run`).
 
 ## Set-up and test
 
@@ -65,10 +90,11 @@ built yet is listed, with its reason, in `signoff/pending`.
 
 | folder | what |
 |---|---|
-| spice/ | one block a file (gm_bit, gm2_bit, gm_array7, gm_array6, cm_ctrl, gm3_core, filter, tuned_rail, comparator, out_buffer, v2_load, top wigtrim) |
+| spice/ | one block a file (gm_bit, gm2_bit, gm_array7, gm_array6, cm_ctrl, gm3_core, filter, tuned_rail, comparator, out_buffer, top wigtrim) |
 | rtl/ | trim_sar.sv, the synthesisable trim logic |
 | benches/ | ngspice decks and the tester command bench (tester.py); trim_sar_cosim.sv wraps the logic for d_cosim |
 | tools/ | wigmeas.py: f0 and Q from AC data, HD3 by FFT over whole cycles, noise integration, step statistics, the two-point Q step |
 | tests/ | tests of tools/ (`make unit`); tests/cases/ holds their inputs |
-| signoff/ | wigtrim.toml, the locked limits copy, pending |
-| doc/ | design_review.rst, failures.md |
+| signoff/ | wigtrim.toml, gm3_core.toml (the drawn core), the locked limits copy, pending |
+| layout/ | gm3_core.py: the klayout.db script of the drawn gm3 core (`make layout`) |
+| doc/ | design_review.rst, failures.md, trim_budget.md, tester_speed.md, gm3_core_layout.md, runs/ and results/ (recorded make targets), plots/ |

@@ -330,17 +330,21 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   longer tracks, a column over both vias, the bank raised when needed.
 - Bench: signoff run signoff/gm3_core.toml --only drc,lvs.
 
-## 28. HD3 at OUT fell 10-16 dB after the Q fix (top, not analysed)
+## 28. HD3 at OUT fell 10-20 dB with V2's replica loads (top)
 
-- Symptom: the tester's HD3 (20 mV at f0) is -45.7 dBc at slow, -44.7 at
-  fast and -49.1 at fast_hot, against -61.0, -57.6 and -53.8 in the first
-  cut; filter_ac (the filter alone, V1, code 72) gives -72 to -83 dBc.
-  The binding row (-36 dBc) holds; the stretch row (-45 dBc) is missed at
-  fast.
-- Cause: not found yet. A 22-cycle record at slow gives the same -45.7 dBc
-  as the tester's 10 cycles, so it is not the shorter record. The parts
-  changed in the top and not in filter_ac are V2's replicas (v2_load, whose
-  stacked devices' gate capacitance may be less linear than the whole
-  copies') and V1's common mode at the buffer's input.
-- Fix: none yet.
-- Bench: tester (hand runs at slow, fast, fast_hot, schematic).
+- Symptom: with the Q fix and V2's replica loads (the input stages of
+  comparator B and of the buffer, devices stacked four in series at 1/16 of
+  the current, 1.2 uA in all), the tester's HD3 (20 mV at f0) was -44.6
+  (typ), -45.7 (slow), -44.7 (fast), -40.8 (slow_cold) and -49.1 dBc
+  (fast_hot), against -57.6 to -61.6 in the first cut; filter_ac, which has
+  no top level, gave -72 to -83 dBc. A 22-cycle record at slow gave the
+  same -45.7 dBc as the tester's 10 cycles.
+- Cause: the replicas. At fast, the tester's HD3 deck gave -60.3 dBc with
+  the whole comparator and buffer on V2, -47.3 with the comparator replica
+  and the whole buffer, -54.6 with the whole comparator and the buffer
+  replica, -44.7 with both replicas. Their capacitance on V2 is the copied
+  stages' at rest, but not its change with the swing.
+- Fix: the whole comparator and buffer stay on V2 (spice/wigtrim.spice);
+  the replicas were removed (design review W4).
+- Bench: tester (hand runs at five corners) and its HD3 deck at fast with
+  each pair of V2 loads (schematic).

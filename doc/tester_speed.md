@@ -74,9 +74,10 @@ Hand runs of the whole trim (the operating point in reset, release at
 
 So trtol stays at 1 (doc/failures.md, entry 20). The cost that is left is
 the number of comparator edges and the number of cycles:
-- V2's whole dummy comparator switched at every zero crossing of V2; its
-  replacement by replicas of the input stages (spice/v2_load.spice, which
-  draws 1.2 uA and does not switch) removes a third of the edge clusters;
+- V2's whole dummy comparator switches at every zero crossing of V2 (a
+  third of the edge clusters); replicas of its input stage that do not
+  switch were tried and withdrawn, since they made HD3 10-20 dB worse
+  (doc/failures.md, entry 28), so those edges remain;
 - NS = 5 settling cycles a decision (from 7): 67 cycles from release to
   DONE instead of 83 (rtl/trim_sar.sv gives the settling argument);
 - the power window is 2 cycles after DONE (was 7);
