@@ -38,8 +38,11 @@ drawing. After the Q fix (doc/failures.md, entries 16-18) the script's size
 parameters were set to today's schematic (four 47.6 um cap_cmim, rppd
 W1/L11.5): `signoff run signoff/gm3_core.toml --only drc,lvs` passed on it
 (DRC 0 errors, LVS matched; area 61,039 um2), and the plot above is of it.
-The extracted f0_step of today's drawing is run by CI's
-`signoff run signoff/gm3_core.toml`.
+On today's drawing, extracted, with no mismatch (`signoff sim
+signoff/gm3_core.toml f0_step --corner typ --samples 0`): f0 301.2 kHz at
+code 40, 508.2 at 72 (the same when repeated), 811.3 at 127 (ratio 2.69);
+largest step 2.29%, smallest 0.62%. CI's `signoff run
+signoff/gm3_core.toml` runs the 30 seeds.
 
 | what | figure | run |
 |---|---|---|

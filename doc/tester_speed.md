@@ -84,3 +84,24 @@ the number of comparator edges and the number of cycles:
 - HD3 settles 6 cycles and takes 4 into the FFT (was 12 and 10); that deck
   has no XSPICE part, so ngspice's trtol is 7 there, and it keeps the
   first cut's backward Euler with reltol 1e-4.
+
+## Side by side: the first cut's settings against today's (same circuit)
+
+Both on the first cut's circuit (commit 3df0f7a), schematic, signoff sim of
+the tester. The first cut's rows were made by the first cut's own
+benches/tester.py; `--ref` (`make tester-ref`) selects the same settings in
+today's tester, but `make tester-ref` itself has not been run. Today's rows
+are the tester's own settings. Records: doc/runs/.
+
+| corner | settings | code | f0, kHz | f0 error | Q | HD3, dBc | noise, uVrms | power, mW | cycles | lead glitches | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | first cut's (ramp, reltol 1e-4, NS 7) | 75 | 498.69 | -0.262% | 2.7319 | -59.98 | 114.95 | 0.1591 | 82 | 0 | 5,033 |
+| typ | today's (operating point, reltol 1e-3, NS 5) | 75 | 498.69 | -0.262% | 2.7319 | -59.93 | 114.95 | 0.1579 | 66 | 0 | 1,196 |
+| fast_hot | first cut's | 91 | 519.60 | +3.919% | 2.6856 | -53.83 | 119.22 | 0.1438 | 82 | 0 | 4,705 |
+| fast_hot | today's (the reltol 1e-3 try stalled at 113 us; run again at 3e-4) | 91 | 519.596 | +3.919% | 2.6856 | -53.78 | 119.22 | 0.1436 | 66 | 0 | 3,070 |
+
+At both corners the code is the same and f0 (read by AC at that code)
+agrees within 0.001%; Q within 0.01%, HD3 within 0.05 dB; the power differs
+by up to 0.8% because today's window is two cycles right after DONE and the
+first cut's seven. Today's settings cost 1,196 and 3,070 CPU-s here (the
+second with a stalled first try), against 5,033 and 4,705.
