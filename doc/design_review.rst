@@ -345,8 +345,9 @@ its failing case. "Tester" figures below name the run that made them.
        1e-3 (a run that stalls is run again at 3e-4), NS = 5, no switching
        dummy comparator on V2, a shorter power window and HD3 record. On
        the first cut's circuit the tester gives the same code and f0 as
-       with the first cut's settings (typ: code 75, 498.69 kHz both) at
-       1,196 against 5,033 CPU-s. Still about twice the plan's 600 CPU-s:
+       with the first cut's settings (typ: code 75, 498.69 kHz both, 1,196
+       against 5,033 CPU-s; fast_hot: code 91, 519.60 kHz both, 3,070
+       against 4,705 CPU-s after a stalled first try). Still about twice the plan's 600 CPU-s:
        not met (README, run time)
      - make tester-ref (doc/runs/), the CI log
    * - W4
