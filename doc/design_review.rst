@@ -319,8 +319,9 @@ its failing case. "Tester" figures below name the run that made them.
        filter's own large-signal shift at the trim swing (+3.84%; not the
        unit's gm alone, which gives -0.3 to -0.8%), at slow_cold comparator
        A's longer delay at 60 mV than B's at 167 mV (-1.69%, 42.6 ns). After
-       the Q fix (gm2_bit, smaller cm_ctrl, larger MIM share) the tester at
-       fast_hot gives +2.69% (code 93; hand run of the tester, schematic).
+       the Q fix (gm2_bit, smaller cm_ctrl, larger MIM share) the tester
+       gives +0.22, -0.13, +1.33, -0.57 and +2.38% (typ, slow, fast,
+       slow_cold, fast_hot; CI run, schematic).
        Not fixed yet to the 2% aim: a comparator with more gain before its
        decision (equal delays at 60 and 170 mV) and the cause of the
        large-signal shift inside the filter remain open
@@ -334,7 +335,8 @@ its failing case. "Tester" figures below name the run that made them.
        VCM), the rppd in series with a small MIM share (cm_ctrl with an
        eighth of the gate area, MIM 56% of the node, rppd 3 kohm), V2's gm2
        dummy heavier than gm2 on V1 (extra MIM on V1). Q/G 0.981-0.995 in
-       hand AC runs of the top; tester at fast_hot Q 2.97
+       hand AC runs of the top; tester Q 2.93-3.02 at the five corners (CI
+       run, schematic)
      - tester.q every corner; filter_ac (q_over_g), node_cap
    * - W3
      - Tester 4,018-4,567 CPU-s a corner (plan 600); CI 76 min.
@@ -347,8 +349,8 @@ its failing case. "Tester" figures below name the run that made them.
        the first cut's circuit the tester gives the same code and f0 as
        with the first cut's settings (typ: code 75, 498.69 kHz both, 1,196
        against 5,033 CPU-s; fast_hot: code 91, 519.60 kHz both, 3,070
-       against 4,705 CPU-s after a stalled first try). Still about twice the plan's 600 CPU-s:
-       not met (README, run time)
+       against 4,705 CPU-s after a stalled first try). CI: 1,398-3,111
+       CPU-s a corner, 52 min wall: the plan's 600 CPU-s is not met
      - make tester-ref (doc/runs/), the CI log
    * - W4
      - V2's dummy comparator and buffer draw about 25 uA only for their

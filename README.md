@@ -27,31 +27,30 @@ the 6-bit Q code from the peak gain (two-point step).
 
 ## Results
 
-Schematic figures of the tester (the production sequence on the whole
-circuit at transistor level) from hand runs of `signoff sim
-signoff/wigtrim.toml tester --corner C` with V2's replica loads, which were
-then withdrawn (doc/failures.md, entry 28); every figure but HD3 depends on
-them by less than the run-to-run step of the code. CI's `signoff run` (the
-whole sign-off, with the whole V2 dummies) prints the figures of record in
-its log. Limits are the specification's.
+Figures of the tester (the production sequence on the whole circuit at
+transistor level, schematic), from the last clean-clone CI run (`bash
+.ci/run`: `signoff run signoff/wigtrim.toml`, SIGNOFF OPEN with every open
+item on signoff/pending; `signoff run signoff/gm3_core.toml`, SIGNOFF PASS).
+Limits are the specification's.
 
-| corner | code | cycles | f0 error (signed) | Q | Q code | noise, uVrms (.noise estimate) | power, mW | tester CPU-s |
-|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | +0.34% | 2.95 | 32 | 114.2 | 0.125 | 2,679 (trim rerun at reltol 3e-4) |
-| slow | 91 | 66 | +0.00% | 2.94 | 37 | 118.1 | 0.123 | 1,055 |
-| fast | 63 | 66 | +1.45% | 2.99 | 27 | 112.1 | 0.125 | 2,166 (rerun) |
-| slow_cold | 63 | 66 | -0.24% | 2.99 | 29 | 114.9 | 0.118 | 2,671 (rerun) |
-| fast_hot | 93 | 66 | +2.69% | 2.97 | 33 | 115.0 | 0.116 | 1,024 |
-| limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= 150 | <= 0.3 (typ) | plan: 600 |
+| corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | tester CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 2,558 (trim run again at reltol 3e-4) |
+| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.154 | 1,492 |
+| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.159 | 2,450 (run again) |
+| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 3,111 (run again) |
+| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 1,398 |
+| limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | plan: 600 |
 
-HD3 at f0 for 20 mV: -57.6 to -61.6 dBc in the first cut (whole V2
-dummies, which the design has again); -60.3 dBc at fast in a hand run of
-the tester's HD3 deck on today's circuit. Other rows (schematic, CI runs of
-the first cut unless named): comparator offset sigma 1.33 mV (30 seeds;
-limit 2.5); largest f0 step 2.28% with no mismatch (f0_step, typ, after the
-Q fix); on the extracted drawn core 2.31-2.39% over 30 seeds (first drawing,
-doc/gm3_core_layout.md); rail phase margin 71-84 degrees; start-up within
-5.6 us. The trim's error terms per corner are in doc/trim_budget.md.
+No mismatch in these runs; lead glitches 0 and DONE without ERR at every
+corner. Other rows in the same CI run (schematic unless named): comparator
+offset, f0_step (30 seeds at typ), rail phase margin at both loads,
+start-up (including code 127, QCODE 0 from a disturbed common mode) and the
+replica's supply rejection at slow_cold; the values are in its log. The
+drawn gm3 core: DRC clean, LVS matched, area 61,039 um2, f0_step on the
+extracted core over 30 seeds within its limits (doc/gm3_core_layout.md).
+The trim's error terms per corner are in doc/trim_budget.md (first cut's
+circuit).
 
 ## Run time
 
@@ -59,17 +58,17 @@ The tester is the critical path of CI: its trim transient (the operating
 point in reset, release, 66 reference cycles of the trim, a two-cycle power
 window: 146 us of circuit time with about 700 PSP devices and the logic in
 d_cosim) takes most of its time. The first cut's tester took 4,018 to 4,567
-CPU-s a corner (CI 76 min wall, 379 CPU-min). Today: 1,024 to 2,679 CPU-s
-a corner in the hand runs above, so the plan's 600 CPU-s is still missed.
+CPU-s a corner (CI 76 min wall, 379 CPU-min). Today: 1,398 to 3,111 CPU-s
+a corner in the last CI run, so the plan's 600 CPU-s is still missed; that
+run took 52 min of wall time (3,148 s) and 318 CPU-min on 8 cores, the
+extracted core's 30 f0_step seeds (about 220 CPU-s each) beside it.
 ngspice keeps trtol at 1 when XSPICE parts are present, and the runs that
 raised it stalled; reltol 1e-3 from the operating point stalls in some runs,
 which are then run again whole at reltol 3e-4 (trim_retries = 1). On the
 first cut's circuit the faster settings gave the same code and f0 as the
 first cut's at typ (code 75, 498.69 kHz both; 1,196 against 5,033 CPU-s).
 doc/tester_speed.md has the profile, every variant tried and the side-by-side
-figures; `make tester-ref` runs the first cut's settings. CI wall time and
-total CPU of the last clean-clone run are in its log (the closing line of
-`.ci/run`).
+figures; `make tester-ref` runs the first cut's settings.
 
 ## Set-up and test
 
