@@ -344,8 +344,9 @@ its failing case. "Tester" figures below name the run that made them.
      - profiled (doc/tester_speed.md): ngspice keeps trtol at 1 with XSPICE
        parts, and raising it stalls the run; most points lie at comparator
        edges. Changes: the trim from the operating point in reset, reltol
-       1e-3 (a run that stalls is run again at 3e-4), NS = 5, no switching
-       dummy comparator on V2, a shorter power window and HD3 record. On
+       1e-3 (a run that stalls is run again at 3e-4), NS = 5, a shorter
+       power window and HD3 record (V2's switching dummy comparator stays,
+       W4). On
        the first cut's circuit the tester gives the same code and f0 as
        with the first cut's settings (typ: code 75, 498.69 kHz both, 1,196
        against 5,033 CPU-s; fast_hot: code 91, 519.60 kHz both, 3,070
