@@ -46,27 +46,23 @@ LEAD_WINDOW = 5e-9    # the flip-flop's clock-to-Q, with margin
 # event-driven (XSPICE) parts, 12 + 10 cycles of HD3, and the logic's first
 # settling count. doc/tester_speed.md holds both side by side.
 REF = dict(
-    name="ref",
     ramp=True,             # supply and IREF ramp from 0; release 20 us after the ramp
     t_rel=30e-6,
     ns=7,                  # settling cycles a decision in the logic (parameter NS)
     after_done=9,          # cycles simulated after DONE (power window)
     options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
-    xtrtol=None,           # ngspice's default: trtol 1 with XSPICE parts
     tran="10n {t} 0 20n",
     hd3_settle=12,
     hd3_fft=10,
     fallback=None,
 )
 FAST = dict(
-    name="fast",
     ramp=False,            # the operating point in reset (power-up is the startup row's job)
     t_rel=2e-6,
-    ns=None,               # the logic's own NS
+    ns=None,               # the logic's own NS (rtl/trim_sar.sv)
     after_done=5,
     options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
-    xtrtol=None,           # trtol 7 with XSPICE parts stopped runs (doc/tester_speed.md)
-    tran="10n {t} 0 20n",
+    tran="10n {t} 0 20n",  # trtol stays at ngspice's 1 (see the trim deck's solver note)
     hd3_settle=6,
     hd3_fft=4,
     # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md):
@@ -112,10 +108,6 @@ def logic_counts():
 def spiceinit():
     osdi = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
-    if SET["xtrtol"] is not None:
-        # ngspice sets trtol to 1 when a circuit holds XSPICE (event-driven)
-        # parts, here the logic's bridges; xtrtol restores the usual 7
-        lines.append(f"set xtrtol={SET['xtrtol']}")
     lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     with open(os.path.join(WORK, ".spiceinit"), "w") as fh:
         fh.write("\n".join(lines) + "\n")

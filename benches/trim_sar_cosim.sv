@@ -4,8 +4,9 @@
 // so decks list these from the top bit down.
 // in  = {code_in[6:0], lead, trim_en, rst_n, ref_sq}
 // out = {err, done, code_out[6:0], code_b[6:0], code_a[6:0]}
-// NS is passed to the logic; the tester sets it to the logic's own value, or
-// to the first cut's for its reference settings.
+// NS is passed to the logic. The tester always sets it (-P): to the value it
+// reads from rtl/trim_sar.sv, or to the first cut's 7 for its reference
+// settings; the default below is not used by any bench.
 `timescale 1ns / 1ps
 module trim_sar_cosim #(
     parameter int NS = 7
