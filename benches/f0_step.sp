@@ -10,7 +10,8 @@ f0_step: gm3 integrator unity-gain frequency at every f0 code 40..127
 * f0(k-1) - 1) over k = 41..127), f0_40_khz, f0_127_khz, f0_72_first_khz,
 * f0_72_last_khz, and f0_ratio_127_40 = f0(127) / f0(40) (127/40 = 3.175 if
 * the node capacitance did not move with the code; the on units' gates,
-* about four times an off unit's, pull it down).
+* about four times an off unit's, pull it down). Each code's f0 is also
+* echoed as 'f0_at_code CODE KHZ' (no figure: tools/datasheet_plots.py reads it).
 .include $ROOT/spice/filter.spice
 
 Vdd vdd 0 {vdd}
@@ -141,6 +142,7 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
     end
   end
   set fprev = "$&fk"
+  echo "f0_at_code $code $&fk"
   if $code = 40
     echo "f0_40_khz = $&fk"
     set f40 = "$&fk"

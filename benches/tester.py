@@ -371,7 +371,13 @@ def main():
     fig("qcode", qcode)
 
     # 3. f0, Q and noise at both trimmed codes
-    noise = f"""noise v(outp,outn) Vsp dec 50 1k 6meg
+    # bode.dat: OUT/IN in dB and degrees at the trimmed codes, for the
+    # datasheet's plots (tools/datasheet_plots.py); no figure is taken from it
+    noise = f"""let h = v(outp,outn)/v(inp,inn)
+let hdb = db(h)
+let hdeg = 180/pi*cph(h)
+wrdata bode.dat hdb hdeg
+noise v(outp,outn) Vsp dec 50 1k 6meg
 setplot noise1
 wrdata noise.dat onoise_spectrum"""
     run_deck("final", ac_deck(code, (qcode,), noise))

@@ -11,7 +11,8 @@
 //
 // Sequence (reference cycles): reset release passes a 2-flop synchroniser, then
 // 8 decisions (bits 6..0, then rounding) of NS = 5 settling cycles and NV = 3
-// samples each (majority), then DONE: 2 + 8 x 8 + 1 = 67 cycles (limit 96).
+// samples each (majority); DONE rises with the 66th reference edge after
+// the release, 2 + 8 x 8 = 66 cycles (limit 96).
 // The code changes at a decision edge E0. The phase flip-flop and this logic
 // share the clock edge, so the lead read at edge Ej is the sample the
 // flip-flop took at E(j-1): the votes read at E(NS+1) .. E(NS+NV) are the
