@@ -91,3 +91,11 @@ budget: large-signal gm-swing nqs comp-delay settling
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py
+
+# The logic's OpenROAD flow (flow/, benches/flow.sh): ORFS on IHP sg13g2_stdcell,
+# parasitics at max and min RC, STA at the slow and fast corners with a 5% derate.
+# Figures on stdout; build/flow/report.txt has the slacks per corner, the worst
+# paths and the run's CPU time. Two cores at most.
+.PHONY: flow
+flow:
+	bash benches/flow.sh
