@@ -13,11 +13,13 @@ export WIGTRIM_SDC        = $(DESIGN_DIR)/constraint.sdc
 # Repair and judge both Liberty corners: slow 1.08 V 125 C, fast 1.32 V -40 C.
 export CORNERS = slow fast
 
-# A tiny block (about 30 flip-flops): 35% utilisation leaves room for the
-# hold buffers; the core margin holds the TopMetal power ring.
-export CORE_UTILIZATION  = 35
-export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY     = 0.60
+# A tiny block (about 30 flip-flops, 3,000 um2 of cells): a core of 24 rows
+# of 193 sites (39% used after timing repair, room for the hold buffers) and a
+# margin of 17.76 um by 18.90 um that holds the TopMetal power ring. Die and
+# core edges lie on the cells' grid (0.48 um by 0.42 um).
+export DIE_AREA      = 0 0 128.16 128.52
+export CORE_AREA     = 17.76 18.90 110.40 109.62
+export PLACE_DENSITY = 0.60
 
 # Tracks on the cells' grid (site 0.48 um, row 3.78 um = 9 x 0.42 um) and a
 # global-route layer adjustment of 0.3 (MAKE_TRACKS sets both; no FASTROUTE_TCL).

@@ -14,8 +14,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # Drivers: comparator A's output inverter (NMOS W0.3, PMOS W0.6) and the
-# phase flip-flop are about an sg13g2_inv_1; the analog pins are tied or
-# driven by the tester through the top's wiring.
+# phase flip-flop are about an sg13g2_inv_1; rst_n, trim_en and code_in come
+# from the macro's pins through the top's wiring, taken as the same.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [all_inputs]
 # Loads: each output drives one or two kit sg13g2_inv_1 inputs (about 3 fF
 # each) of the code complement drivers plus the bus to the arrays: 10 fF.
@@ -45,15 +45,12 @@ set static_inputs [get_ports {rst_n trim_en code_in[*]}]
 set_input_delay -clock ref_sq 0.0 $static_inputs
 set_max_delay 20.0 -ignore_clock_latency -from $static_inputs
 set_false_path -hold -from $static_inputs
-# The latch's data pin is no timing check (its gate is rst_n, not a clock):
-# name it as the end of trim_en's bound.
-set mode_latch [all_registers -level_sensitive]
-set_max_delay 20.0 -from [get_ports trim_en] -to [all_registers -level_sensitive -data_pins]
-# The latch's output (trim mode) changes only while rst_n is low, when every
-# register is held in reset: its paths get the same bound from the latch
-# opening, and no hold check.
-set_max_delay 20.0 -ignore_clock_latency -from $mode_latch
-set_false_path -hold -from $mode_latch
+# trim_en's bound ends on the data pin of its latch, which has no timing check
+# of its own (its gate is rst_n, not a clock). The latch's output (trim mode)
+# changes only while rst_n is low, when every register is held in reset: its
+# paths get the same bound from the latch's opening; an unclocked start has no
+# hold check.
+set_max_delay 20.0 -ignore_clock_latency -from [all_registers -level_sensitive]
 
 # On-chip variation: 5% on cell and net delays, late +5% and early -5% at
 # both corners.
