@@ -117,6 +117,8 @@ puts $fh "trim_sar after routing: STA at slow (1.08 V, 125 C, RC x1.11) and fast
 dict for {name value} $fig { puts $fh [format "%-24s %.4f" $name $value] }
 puts $fh "route_violations         $route_violations"
 puts $fh "antenna_violations       $antenna_violations"
+puts $fh "max_slew_violations      [sta::max_slew_violation_count]"
+puts $fh "max_cap_violations       [sta::max_capacitance_violation_count]"
 puts $fh [format "core_area_um2            %.1f" $core_area]
 puts $fh [format "die_area_um2             %.1f" $die_area]
 puts $fh [format "cell_area_um2            %.1f" $cell_area]
