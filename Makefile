@@ -110,3 +110,11 @@ crossings:
 	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 > build/crossing.log 2>&1 || { rc=1; echo "(exit status non-zero: this run failed)" >> $$out; }; \
 	  grep -E "^(row |$$b )" build/crossing.log >> $$out || { rc=1; echo "(no figures: this run failed)" >> $$out; }; \
 	done; done; cat $$out; exit $$rc
+
+# The logic's OpenROAD flow (flow/, benches/flow.sh): ORFS on IHP sg13g2_stdcell,
+# parasitics at max and min RC, STA at the slow and fast corners with a 5% derate.
+# Figures on stdout; build/flow/report.txt has the slacks per corner, the worst
+# paths and the run's CPU time. Two cores at most.
+.PHONY: flow
+flow:
+	bash benches/flow.sh
