@@ -91,3 +91,9 @@ budget: large-signal gm-swing nqs comp-delay settling
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py
+
+# The trim logic's self-checking Icarus bench around the model (row logic_bench):
+# prints cases and failures; the log is build/logic/logic.log.
+.PHONY: logic
+logic:
+	bash benches/logic.sh
