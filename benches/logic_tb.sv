@@ -23,9 +23,14 @@
 //                 (asynchronous), and the restarted trim ends as a fresh one
 //   TRIM_EN       changed while RST_N is high: no effect until the next
 //                 reset (R12), both ways
+// In every search a scoreboard reads lead as the logic does and checks that
+// each decision follows the majority of its votes, at its own edge (so the
+// logic is judged even where the analog moves the landing), and that DONE
+// comes within 96 reference cycles; after DONE the result holds.
 //
 // Prints one line a case ("passed NAME" or "failed NAME"), "FAIL NAME: what"
-// for each failed check, the code buses as they change, and at the end
+// for each failed check (the first five a case), the code buses as they
+// change, each search's result with its small-signal f0 error, and at the end
 // "cases = N", "failures = N" (failed cases) and "end of logic_tb".
 // benches/logic.sh runs it; the model reads +model_params=FILE.
 `timescale 1ns / 1ps
@@ -142,12 +147,14 @@ module logic_tb;
 
   string cur;
   bit    cur_bad;
+  int    cur_nfail;  // failed checks in the case (the first five are listed)
   int    ncases = 0;
   int    failures = 0;
 
   task automatic start_case(input string name);
     cur = name;
     cur_bad = 0;
+    cur_nfail = 0;
     ncases++;
     $display("case %s (t = %0.3f us, fref = %0.1f Hz)", name, $realtime / 1e3, fref);
   endtask
@@ -156,7 +163,9 @@ module logic_tb;
     if (!ok) begin
       if (!cur_bad) failures++;
       cur_bad = 1;
-      $display("FAIL %s: %s", cur, what);
+      cur_nfail++;
+      if (cur_nfail <= 5) $display("FAIL %s: %s", cur, what);
+      else if (cur_nfail == 6) $display("FAIL %s: (further failed checks of this case not listed)", cur);
     end
   endtask
 
@@ -247,6 +256,84 @@ module logic_tb;
     $display("  V1 peak over the %0d cycles after DONE: %0.1f mV differential", ncyc, 1e3 * v1pk);
   endtask
 
+  // Scoreboard: the search follows its own votes. From a release in trim
+  // mode it reads lead at each rising edge of ref_sq, as the logic does,
+  // and predicts the code buses, DONE and ERR after every edge: two edges of
+  // reset synchroniser, then eight decisions of NS + NV edges, each taken at
+  // its last edge from the majority of the lead values read at its last NV
+  // edges (lag: the majority reads 0). Bits 6..0: keep the trial bit on a
+  // lag. Rounding: code_a = c + 1 (c at 127), code_b = c; c + 1 is kept on a
+  // lag below 127. Then DONE, and ERR = (code < 40) or (127 and lag). This
+  // checks the logic's decisions whatever the analog makes of the reference;
+  // the first mismatch of a search is kept in sb_msg.
+  bit sb_on = 0;
+  string sb_msg;
+  int sb_k;  // edges since the release
+  int sb_ones;  // votes for lead so far in the decision
+  logic [6:0] sb_c;  // accepted bits
+  logic [6:0] sb_trial;  // trial bit; 0 in the rounding decision and after
+  bit sb_rnd;
+  bit sb_done;
+  bit sb_err;
+
+  task automatic sb_start;
+    sb_msg = "";
+    sb_k = 0;
+    sb_ones = 0;
+    sb_c = 7'd0;
+    sb_trial = 7'd64;
+    sb_rnd = 0;
+    sb_done = 0;
+    sb_err = 0;
+    sb_on = 1;
+  endtask
+
+  always @(posedge ref_sq)
+    if (sb_on && sb_msg == "" && !sb_done) begin : scoreboard
+      logic l;
+      int ns, nv, pos;
+      bit lag;
+      logic [6:0] ea, eb;
+      l = lead;  // the value the logic reads at this edge
+      ns = `SAR.NS;
+      nv = `SAR.NV;
+      sb_k++;
+      pos = sb_k - 3;  // edges 1 and 2: synchroniser
+      if (pos >= 0 && pos % (ns + nv) >= ns) begin
+        if (has_xz(l)) sb_msg = $sformatf("lead %b read at a vote (edge %0d)", l, sb_k);
+        sb_ones += (l === 1'b1);
+      end
+      if (pos >= 0 && pos % (ns + nv) == ns + nv - 1) begin
+        lag = (2 * sb_ones < nv);
+        sb_ones = 0;
+        if (!sb_rnd) begin
+          if (lag) sb_c = sb_c | sb_trial;
+          sb_trial = sb_trial >> 1;
+          sb_rnd = (sb_trial == 7'd0);
+        end else begin
+          sb_done = 1;
+          sb_err = (sb_c == 7'd127) && lag;
+          if (lag && sb_c != 7'd127) sb_c = sb_c + 7'd1;
+          sb_err = sb_err || (sb_c < 7'd40);
+        end
+      end
+      if (sb_done) begin
+        ea = sb_c;
+        eb = sb_c;
+      end else if (sb_rnd) begin
+        ea = (sb_c == 7'd127) ? sb_c : sb_c + 7'd1;
+        eb = sb_c;
+      end else begin
+        ea = sb_c | sb_trial;
+        eb = sb_c | sb_trial;
+      end
+      #1;  // the edge's updates
+      if (sb_msg == "" && !(code_a === ea && code_b === eb && code_out === eb && done === sb_done
+                            && err === (sb_done & sb_err)))
+        sb_msg = $sformatf("edge %0d after release: code_a %0d code_b %0d code_out %0d done %b err %b, the votes give %0d %0d %0d %b %b",
+                           sb_k, code_a, code_b, code_out, done, err, ea, eb, eb, sb_done, sb_done & sb_err);
+    end
+
   // The search from a release through DONE, and its checks.
   //   ideal     ideal code of the reference (for the code's check)
   //   want_err  expected ERR: 0, 1, or -1 for ERR = (code_out < 40)
@@ -269,7 +356,11 @@ module logic_tb;
     int cycles;
     realtime t_done;
     real elapsed;
+    if (!sb_on) sb_start;  // unless the caller started it at the release
     wait_done(t_rel, n_rel, seen, cycles, t_done);
+    #2;  // the scoreboard's check of the DONE edge
+    sb_on = 0;
+    expect_that(sb_msg == "", $sformatf("the search does not follow its votes: %s", sb_msg));
     elapsed = (t_done - t_rel) / period_ns();
     $display("  done %b at %0d ref_sq cycles (%0.2f reference periods) after release: code_out %0d err %b (ideal %0.2f)",
              done, cycles, elapsed, code_out, err, ideal);
@@ -281,6 +372,10 @@ module logic_tb;
                                 LIMIT + 4, code_out));
     if (!seen) return;
     expect_that(cycles <= LIMIT, $sformatf("DONE after %0d reference cycles (limit %0d)", cycles, LIMIT));
+    // eight decisions (bits 6..0 and the rounding) of NS + NV cycles each
+    expect_that(cycles >= 8 * (`SAR.NS + `SAR.NV),
+                $sformatf("DONE after %0d reference cycles, before eight decisions of %0d", cycles,
+                          `SAR.NS + `SAR.NV));
     // ref_sq must count the reference's own cycles (the count above is its edges)
     expect_that(elapsed > cycles - 1.5 && elapsed < cycles + 0.5,
                 $sformatf("ref_sq counted %0d edges in %0.2f reference periods", cycles, elapsed));
@@ -390,11 +485,14 @@ module logic_tb;
     set_ref(f_at(100.0));
     start_case("reset in the middle of a trim, ideal code 100");
     reset_release(1'b1, t_rel, n_rel);
+    sb_start;
     repeat (30) wait_phase(0.37);  // 30 cycles: three decisions made
     wait_phase(0.5);
+    sb_on = 0;
     mid = code_out;
     $display("  code_out %0d after 30 cycles", mid);
     expect_that(done === 1'b0, "DONE high 30 cycles into the search");
+    expect_that(sb_msg == "", $sformatf("the search does not follow its votes: %s", sb_msg));
     rst_n = 1'b0;
     #(TAKE);
     expect_outputs(7'd64, 1'b0, 1'b0, "reset asserted mid-cycle, mid-trim");
@@ -426,6 +524,7 @@ module logic_tb;
     start_case("TRIM_EN dropped during a trim: no effect until reset");
     code_in = 7'd5;
     reset_release(1'b1, t_rel, n_rel);
+    sb_start;
     repeat (20) wait_phase(0.5);
     trim_en = 1'b0;
     search(t_rel, n_rel, 72.0, 0, -1);
