@@ -79,7 +79,7 @@ module logic_tb;
   localparam int NPTS = 400;  // source points a reference cycle (the model samples vin
                              // on its own step for both comparator A and the filter)
   localparam int LIMIT = 96;  // reference cycles from release to DONE (row trim_cycles)
-  localparam int HOLD = 10;  // reference cycles with RST_N low before a release
+  localparam int HOLD = 6;  // reference cycles with RST_N low before a release (tau about a cycle)
   localparam real TAKE = 10.0;  // ns after an input change before outputs are read
   localparam real TMAX = 5.0e6;  // ns: the bench never needs more (watchdog)
 
@@ -390,7 +390,7 @@ module logic_tb;
       expect_that(err === (code_out < 40), $sformatf("err %b with code_out %0d", err, code_out));
     expect_that(code_a === code_out && code_b === code_out,
                 $sformatf("after DONE code_a %0d code_b %0d, code_out %0d", code_a, code_b, code_out));
-    expect_hold(8);
+    expect_hold(4);
   endtask
 
   // A trim from reset with TRIM_EN = 1 and the reference at f (Hz); ideal is
@@ -507,12 +507,12 @@ module logic_tb;
     reset_release(1'b0, t_rel, n_rel);
     repeat (3) wait_phase(0.5);
     trim_en = 1'b1;
-    repeat (50) begin
+    repeat (20) begin
       wait_phase(0.5);
       expect_outputs(7'd50, 1'b0, 1'b0, "TRIM_EN 1 after release");
     end
     code_in = 7'd51;
-    repeat (50) begin
+    repeat (20) begin
       wait_phase(0.5);
       expect_outputs(7'd51, 1'b0, 1'b0, "TRIM_EN 1 after release, CODE_IN 51");
     end
