@@ -205,13 +205,17 @@ module logic_tb;
   endtask
 
   // RST_N low for HOLD reference cycles with TRIM_EN = en (the filter settles
-  // at code 64), then released at a third of a cycle after the reference's
-  // rising crossing. Gives the release time and the ref_sq count then.
+  // at code 64), the reset state checked, then released at 0.37 of a cycle
+  // after the reference's rising crossing. Gives the release time and the
+  // ref_sq count then.
   task automatic reset_release(input bit en, output realtime t_rel, output int n_rel);
     trim_en = en;
     rst_n   = 1'b0;
     repeat (HOLD) wait_phase(0.0);
     wait_phase(0.37);
+    // the reset state with the reference (the clock) running
+    if (en) expect_outputs(7'd64, 1'b0, 1'b0, "in reset, reference on, TRIM_EN 1");
+    else expect_outputs(code_in, 1'b0, 1'b0, "in reset, reference on, TRIM_EN 0");
     rst_n = 1'b1;
     t_rel = $realtime;
     n_rel = nref;
