@@ -118,3 +118,9 @@ crossings:
 .PHONY: flow
 flow:
 	bash benches/flow.sh
+
+# The trim logic's self-checking Icarus bench around the model (row logic_bench):
+# prints cases and failures; the log is build/logic/logic.log.
+.PHONY: logic
+logic:
+	bash benches/logic.sh
