@@ -28,8 +28,9 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 deps:
-	@for t in ngspice iverilog signoff python3 klayout magic netgen; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
+	@for t in ngspice iverilog vvp signoff python3 klayout magic netgen yosys openroad; do command -v $$t >/dev/null || { echo "missing: $$t"; exit 1; }; done
 	@python3 -c "import numpy" || { echo "missing: numpy"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "missing: ORFS (FLOW_HOME=$$FLOW_HOME)"; exit 1; }
 	@echo "tools present"
 
 # The tester with the first cut's simulation settings at typ and fast_hot

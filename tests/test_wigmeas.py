@@ -3,6 +3,7 @@ factor of 2, a swapped sign or edge; both orders where a worst is picked;
 missing or garbled input must fail."""
 import math
 import os
+import tempfile
 import sys
 import unittest
 
@@ -222,3 +223,53 @@ class ReadWrdata(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CodeAtEdges(unittest.TestCase):
+    """A 3-bit code stepping 5 -> 2 -> 6 between clock edges."""
+
+    def setUp(self):
+        self.t = np.linspace(0, 10e-6, 10001)
+        self.clk = np.where((self.t % 2e-6) < 1e-6, 0.0, 1.2)  # rises at 1, 3, 5, 7, 9 us
+        code = np.where(self.t < 4e-6, 5, np.where(self.t < 8e-6, 2, 6))
+        self.bits = [np.where((code >> k) & 1, 1.2, 0.0) for k in range(3)]
+
+    def test_known_codes(self):
+        n, c = wm.code_at_edges(self.t, self.clk, self.bits, 0.6, 0.0)
+        self.assertEqual(list(n), [1, 2, 3, 4, 5])
+        self.assertEqual(list(c), [5, 5, 2, 2, 6])  # LSB first: a swapped order gives 5, 5, 2, 2, 3
+
+    def test_start_skips_edges(self):
+        n, c = wm.code_at_edges(self.t, self.clk, self.bits, 0.6, 4e-6)
+        self.assertEqual(list(c), [2, 2, 6])
+
+    def test_no_edge_or_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.code_at_edges(self.t, self.clk, self.bits, 0.6, 9.5e-6)
+        with self.assertRaises(wm.MeasureError):
+            wm.code_at_edges(self.t, self.clk, [self.bits[0][:-1]], 0.6, 0.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.code_at_edges(self.t, self.clk, [], 0.6, 0.0)
+
+
+class ReadFigures(unittest.TestCase):
+    def write(self, text):
+        fd, path = tempfile.mkstemp(suffix=".log")
+        with os.fdopen(fd, "w") as fh:
+            fh.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_known(self):
+        p = self.write("trim_retries = 0\ncode = 75\nf0_khz = 501.1\nnoise line\n")
+        f = wm.read_figures(p, ("code", "f0_khz"))
+        self.assertEqual(f["code"], 75)
+        self.assertAlmostEqual(f["f0_khz"], 501.1)
+
+    def test_missing_and_garbled_fail(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.read_figures(self.write("code = 75\n"), ("code", "qcode"))
+        with self.assertRaises(wm.MeasureError):
+            wm.read_figures(self.write("code = 7x5\n"), ("code",))
+        with self.assertRaises(wm.MeasureError):
+            wm.read_figures("/nonexistent/command.log")

@@ -4,6 +4,7 @@ Each function states its equation. Every one raises MeasureError on missing,
 short or garbled data rather than return a number it could not measure.
 """
 import math
+import re
 
 import numpy as np
 
@@ -214,3 +215,41 @@ def changes_off_edge(t, y, clk, vth, window):
     k = np.searchsorted(edges, ev) - 1
     late = ev - edges[np.maximum(k, 0)]
     return int(np.count_nonzero((k < 0) | (late > window)))
+
+
+def code_at_edges(t, clk, bits, vth, t_start, before=5e-9):
+    """The binary code on `bits` (LSB first) sampled `before` seconds ahead of
+    each rising clk edge after t_start: the code in use when that edge came.
+    Returns (n, codes) with n = 1, 2, ... counting the edges."""
+    t, clk = _finite("code_at_edges", t, clk)
+    bits = _finite("code_at_edges", t, *bits)[1:]
+    if not bits:
+        raise MeasureError("code_at_edges: no bit columns")
+    edges = rising_edges(t, clk, vth)
+    edges = edges[edges > t_start]
+    if edges.size == 0:
+        raise MeasureError("code_at_edges: no clock edge after the start")
+    codes = []
+    for e in edges:
+        i = max(int(np.searchsorted(t, e - before)) - 1, 0)
+        codes.append(sum(int(b[i] > vth) << k for k, b in enumerate(bits)))
+    return np.arange(1, len(codes) + 1), np.array(codes)
+
+
+def read_figures(path, need=()):
+    """The `name = number` lines of a bench's printed output (one figure a
+    line, as signoff reads them). Every name in `need` must be there."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    out = {}
+    for m in re.finditer(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", text, re.M):
+        try:
+            out[m.group(1)] = float(m.group(2))
+        except ValueError as e:
+            raise MeasureError(f"{path}: {m.group(1)} is not a number: {m.group(2)!r}") from e
+    for name in need:
+        if name not in out:
+            raise MeasureError(f"{path}: no '{name} = ' line")
+    return out
