@@ -61,7 +61,10 @@ FAST = dict(
     t_rel=2e-6,
     ns=None,               # the logic's own NS (rtl/trim_sar.sv)
     after_done=5,
-    options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
+    # rshunt 1e10 (100 pA a volt from each node; under 0.1% of the smallest
+    # bias current of any block): with 1e12 the trim stopped with 'timestep
+    # too small, cause unrecorded' at 8.2 us at typ (doc/failures.md, entry 29)
+    options="method=gear maxord=1 reltol=1e-3 rshunt=1e10",
     tran="10n {t} 0 20n",  # trtol stays at ngspice's 1 (see the trim deck's solver note)
     hd3_settle=6,
     hd3_fft=4,
