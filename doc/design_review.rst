@@ -351,7 +351,14 @@ its failing case. "Tester" figures below name the run that made them.
        with the first cut's settings (typ: code 75, 498.69 kHz both, 1,196
        against 5,033 CPU-s; fast_hot: code 91, 519.60 kHz both, 3,070
        against 4,705 CPU-s after a stalled first try). CI: 1,398-3,111
-       CPU-s a corner, 52 min wall: the plan's 600 CPU-s is not met
+       CPU-s a corner, 52 min wall. The stalls at reltol 1e-3 went with
+       the trim's rshunt at 1e10 (doc/failures.md, entry 29: typ 1,477
+       CPU-s with no fallback, same code and f0). Three recorded attempts
+       at the plan's 600 CPU-s (settings and start point; trtol and step
+       variants, doc/tester_speed.md; the stall) leave the trim transient
+       at about 1,200-1,300 CPU-s (97,756 points at typ, 60% of them at
+       the comparators' edges): not met; a faster tester needs fewer
+       switching edges in the circuit (V2's dummy comparator, W4)
      - make tester-ref (doc/runs/), the CI log
    * - W4
      - V2's dummy comparator and buffer draw about 25 uA only for their
@@ -393,10 +400,17 @@ its failing case. "Tester" figures below name the run that made them.
    * - W8
      - Noise 107-124 uVrms: met, but the contributors are not listed.
      - minor
-     - not done: ngspice's per-device integrated noise for the kit's OSDI
-       devices did not add up to the total in a hand run at slow (the sum
-       of squares exceeded the total squared many times), so a list from it
-       would be wrong; a split by block from the noise spectra is not built
-       yet. Total at slow: 117.9 uVrms (.noise estimate, hand run of the top
-       at code 90, QCODE 36, schematic)
+     - listed by block and by band at typ (a .noise estimate, schematic,
+       hand runs of the tester's final .noise deck at the trimmed codes,
+       75 and QCODE 32): total 114.65 uVrms (1 kHz-5 MHz); with VDDT and
+       VCM from ideal sources at the rail's operating point 114.56, so the
+       rail and its reference give about 4.5 uVrms (budget 30); the buffer
+       alone 58.3 uVrms (buffer_ac, its own noise at OUT; budget 80); the
+       filter about 98.6 uVrms by difference (budget 60: over by the
+       resonance band). By band: 1-100 kHz 23.1 (flicker), 0.1-0.2 MHz
+       18.3, 0.2-1.5 MHz 97.0 (the resonance), 1.5-5 MHz 53.6 uVrms.
+       ngspice's per-device integrated noise for the kit's OSDI devices did
+       not add up to the total in a hand run at slow (the sum of squares
+       exceeded the total squared many times), so no per-device list is
+       given. The row (150 uVrms) is met at every corner
      - tester.noise_uvrms every corner
