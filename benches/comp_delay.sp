@@ -20,6 +20,10 @@ Vdd vdd 0 {vdd}
 * VDDT and VCM from the tuned rail (IREF 1 uA sunk from its pin); a bench
 * buffer copies the high-impedance VCM pin as the sources' common mode
 Iref iref 0 1u
+* the reference source's own output: 1 Gohm and 1 pF, as in the tester (an
+* ideal source alone stalled the run at ss, -10 C, 1.26 V: doc/failures.md, entry 30)
+Riref iref 0 1g
+Ciref iref 0 1p
 Xrail vdd 0 iref vddt vcm tuned_rail
 Ecm vcmb 0 vcm 0 1
 Vcmo vcmo vcmb DC 0

@@ -373,3 +373,16 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   fallback stays for a stall at another corner.
 - Bench: tester (signoff sim at typ and fast_hot on a copy; hand runs of
   the 10 us deck), schematic.
+
+## 30. comp_delay stalled at ss, -10 C, 1.26 V (crossing x_ss_cold_high)
+
+- Symptom: `make crossings`: comp_delay at x_ss_cold_high stopped with
+  'Timestep too small; time = 3.04 us ... trouble with node "iref"'; the
+  other 63 crossing runs and the five sign-off corners ran.
+- Cause: the bench's IREF was an ideal 1 uA source alone on the pin's
+  diode-connected PMOS (the same fragility as entry 14 in the tester).
+- Fix: the bench's reference source has 1 Gohm and 1 pF at its output, as
+  the tester's. x_ss_cold_high then gave delays of 44.3 ns (60 mV) and
+  32.0 ns (200 mV); typ is unchanged (37.72 and 27.31 ns).
+- Bench: comp_delay (signoff sim of benches/crossings.toml at
+  x_ss_cold_high, and of signoff/wigtrim.toml at typ), schematic.
