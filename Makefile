@@ -125,3 +125,10 @@ flow:
 .PHONY: logic
 logic:
 	bash benches/logic.sh
+
+# The datasheet's plots (doc/plots/*.png) from the records of the last
+# `signoff run signoff/wigtrim.toml` (make test) in this folder; needs
+# matplotlib (pip install matplotlib). doc/datasheet.md names the run.
+.PHONY: datasheet
+datasheet:
+	python3 tools/datasheet_plots.py build/signoff/wigtrim/spec doc/plots
