@@ -6,7 +6,7 @@ Usage: python3 tools/datasheet_plots.py SPEC_DIR [OUT_DIR]
 SPEC_DIR is the `spec` folder of a signoff run of signoff/wigtrim.toml
 (build/signoff/wigtrim/spec after `signoff run`), which holds each bench's
 run folders: tester/CORNER/ (bode.dat, trim.dat, hd3.dat, noise.dat and the
-tester's printed figures in command.log) and f0_step/typ/ (run.log with one
+tester's printed figures in command.log) and f0_step/typ*/ (run.log with one
 'f0_at_code CODE KHZ' line a code). OUT_DIR defaults to doc/plots. Every
 plot is of the schematic (the tester's runs and f0_step in wigtrim.toml).
 
@@ -85,9 +85,9 @@ def main(spec, out):
     plt.close(fig)
 
     # f0 against code (f0_step, every mismatch sample at typ)
-    logs = sorted(glob.glob(os.path.join(spec, "f0_step", "typ", "**", "run.log"), recursive=True))
+    logs = sorted(glob.glob(os.path.join(spec, "f0_step", "typ*", "**", "run.log"), recursive=True))
     if not logs:
-        raise wm.MeasureError(f"no f0_step run.log under {spec}/f0_step/typ")
+        raise wm.MeasureError(f"no f0_step run.log under {spec}/f0_step/typ*")
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for log in logs:
         pts = re.findall(r"^f0_at_code (\d+) ([-+0-9.eE]+)$", open(log).read(), re.M)
