@@ -36,7 +36,8 @@ def read_echo(path):
     and echo). Other lines are ignored; a name given twice, or a value that is not a finite number,
     fails. A missing file fails."""
     try:
-        text = open(path).read()
+        with open(path) as fh:
+            text = fh.read()
     except OSError as e:
         raise ModelError(f"cannot read {path}: {e}") from e
     out = Figures(path)
