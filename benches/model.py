@@ -460,6 +460,9 @@ def main():
     params["buf_gain"] = -1.0
     params["ff_tcq_ns"] = 0.2
     params["dt_ns"] = 8.0
+    for a in (1, 3, 4):   # no mismatch: the block's per-bit gm in every array
+        for k in range(7):
+            params[f"mm{a}_b{k}"] = 1.0
     ppath = os.path.join(WORK, "model_params.txt")
     wmo.write_params(ppath, params, f"benches/model.py at corner {os.environ.get('SIGNOFF_CORNER', '?')}")
     # 2: the model

@@ -50,7 +50,7 @@ module wigtrim_model (
   localparam real PI = 3.14159265358979;
 
   // ---------------------------------------------------------------- parameters
-  localparam int NP = 61;
+  localparam int NP = 82;
   string pname[NP];
   real   pval [NP];
   bit    pset [NP];
@@ -83,6 +83,11 @@ module wigtrim_model (
     pname[58] = "ls3_per_v2";   // large-signal gm: gm (1 + ls3 x^2), x differential
     pname[59] = "buf_gain";     // OUTP - OUTN over V1
     pname[60] = "ff_tcq_ns";    // phase flip-flop clock to output
+    for (int k = 0; k < 7; k++) begin
+      pname[61 + k] = $sformatf("mm1_b%0d", k);     // gm1's bit k: gm over gm7_bk (mismatch; 1 nominal)
+      pname[68 + k] = $sformatf("mm3_b%0d", k);     // gm3's
+      pname[75 + k] = $sformatf("mm4_b%0d", k);     // gm4's
+    end
   end
 
   // comparators: separate block of names (kept apart for readability)
@@ -109,6 +114,7 @@ module wigtrim_model (
   // the values used by the equations
   real dt, rs, cin0, c10, g10, c1m, r1m, c20, g20, c2m, r2m, tau, ls3, bufg, tcq;
   real gm7[7], ci7[7], co7[7], go7[7], g6[6], c6[6], ci6[6];
+  real mm1[7], mm3[7], mm4[7];
   real offa, tdar, tdaf, offb, tdbr, tdbf;
   bit  ready = 0;
 
@@ -162,6 +168,8 @@ module wigtrim_model (
     for (int k = 0; k < 7; k++) begin
       gm7[k] = p($sformatf("gm7_b%0d_s", k)); ci7[k] = p($sformatf("ci7_b%0d_f", k));
       co7[k] = p($sformatf("co7_b%0d_f", k)); go7[k] = p($sformatf("go7_b%0d_s", k));
+      mm1[k] = p($sformatf("mm1_b%0d", k)); mm3[k] = p($sformatf("mm3_b%0d", k));
+      mm4[k] = p($sformatf("mm4_b%0d", k));
     end
     for (int k = 0; k < 6; k++) begin
       g6[k] = p($sformatf("g6_b%0d_s", k)); c6[k] = p($sformatf("c6_b%0d_f", k));
@@ -179,9 +187,12 @@ module wigtrim_model (
 
   // ------------------------------------------------------------ code -> values
   // Per-side values at a code state: the sums of the on bits.
-  function automatic real gm_a7(input int code);  // gm1, gm3 (code_a) or gm4 (code_b)
+  // gm of array `which` (1: gm1, 3: gm3, 4: gm4) at a code: its on bits'
+  // gm, each the block's gm7_bk times the array's own factor mm<which>_bk
+  function automatic real gm_a7(input int code, input int which);
     real s = 0.0;
-    for (int k = 0; k < 7; k++) if (code[k]) s += gm7[k];
+    for (int k = 0; k < 7; k++)
+      if (code[k]) s += gm7[k] * ((which == 1) ? mm1[k] : (which == 3) ? mm3[k] : mm4[k]);
     return s;
   endfunction
   function automatic real sum7(input int code, input int which);  // 0 ci, 1 co, 2 go
@@ -231,9 +242,9 @@ module wigtrim_model (
     // pole 1 / (1 + j w tau)
     x = w * tau;
     gr = 1.0 / (1.0 + x * x); gi = -x / (1.0 + x * x);
-    g1r = gm_a7(ca) * gr; g1i = gm_a7(ca) * gi;
-    g3r = gm_a7(ca) * gr; g3i = gm_a7(ca) * gi;
-    g4r = gm_a7(cb) * gr; g4i = gm_a7(cb) * gi;
+    g1r = gm_a7(ca, 1) * gr; g1i = gm_a7(ca, 1) * gi;
+    g3r = gm_a7(ca, 3) * gr; g3i = gm_a7(ca, 3) * gi;
+    g4r = gm_a7(cb, 4) * gr; g4i = gm_a7(cb, 4) * gi;
     // g3 g4 / Y2
     nr = g3r * g4r - g3i * g4i; ni = g3r * g4i + g3i * g4r;
     den = y2r * y2r + y2i * y2i;
@@ -328,8 +339,8 @@ module wigtrim_model (
   end
 
   // coefficients follow the codes as they change
-  task automatic update_coeffs();
-    gm1 = gm_a7(ca_i); gm3 = gm1; gm4 = gm_a7(cb_i);
+  task update_coeffs();
+    gm1 = gm_a7(ca_i, 1); gm3 = gm_a7(ca_i, 3); gm4 = gm_a7(cb_i, 4);
     cin = cin_of(ca_i);
     c1d = c1_of(ca_i, cb_i, q_i); g1 = g1_of(ca_i, cb_i, q_i);
     c2d = c2_of(ca_i, cb_i, q_i); g2 = g2_of(ca_i, cb_i, q_i);

@@ -66,9 +66,12 @@ def h_eq(p, ca, cb, q, f):
     def bits(code, name, n):
         return sum(p[f"{name}_b{k}_{'s' if name[0] in 'g' else 'f'}"] for k in range(n) if (code >> k) & 1)
     pole = 1 / (1 + s * p["tau_ns"] * 1e-9)
-    g1 = bits(ca, "gm7", 7) * pole
-    g3 = g1
-    g4 = bits(cb, "gm7", 7) * pole
+
+    def gm(code, a):
+        return sum(p[f"gm7_b{k}_s"] * p[f"mm{a}_b{k}"] for k in range(7) if (code >> k) & 1)
+    g1 = gm(ca, 1) * pole
+    g3 = gm(ca, 3) * pole
+    g4 = gm(cb, 4) * pole
     c1 = p["c1_base_f"] + bits(ca, "co7", 7) + bits(ca, "ci7", 7) + bits(cb, "co7", 7) + bits(q, "c6", 6)
     c2 = p["c2_base_f"] + bits(ca, "co7", 7) + bits(cb, "ci7", 7) + bits(q, "ci6", 6)
     gg1 = p["g1_base_s"] + bits(ca, "go7", 7) + bits(cb, "go7", 7) + bits(q, "g6", 6)
@@ -152,6 +155,29 @@ class Model(unittest.TestCase):
         self.assertEqual((fig["done"], fig["err"]), (1, 0))
         # equal comparator delays, no offsets: the search lands on 70
         self.assertEqual(fig["code"], 70)
+
+    def test_mismatch_factors(self):
+        # each array's own factors: gm3 and gm4 set f0, gm1 only the gain
+        edits = {"mm3_b6": "1.10", "mm4_b3": "0.80", "mm1_b6": "1.50"}
+        with open(NOMINAL) as fh:
+            lines = [(f"{ln.split()[0]} {edits[ln.split()[0]]}" if ln.split() and ln.split()[0] in edits else ln)
+                     for ln in fh.read().splitlines()]
+        path = os.path.join(self.tmp, "mm.txt")
+        with open(path, "w") as fh:
+            fh.write("\n".join(lines) + "\n")
+        r, _ = self.run_pulse(path, "72")
+        self.assertEqual(r.returncode, 0, r.stdout)
+        log = os.path.join(self.tmp, "mm.log")
+        with open(log, "w") as fh:
+            fh.write(r.stdout)
+        fig = wmo.read_echo(log)
+        p = read_params(path)
+        f = np.logspace(np.log10(150e3), np.log10(2e6), 2000)
+        f0, _, _ = wm.f0_q_from_ac(f, np.abs(h_eq(p, 72, 72, 32, f)))
+        self.assertAlmostEqual(fig["f0_peak_eq_hz_72"] / f0, 1, delta=1e-3)
+        # gm3 (64 of 72 units) up 10%, gm4 (8 of 72) down 20%: f0 up about 3.5%
+        f0n, _, _ = wm.f0_q_from_ac(f, np.abs(h_eq(read_params(NOMINAL), 72, 72, 32, f)))
+        self.assertAlmostEqual(fig["f0_peak_eq_hz_72"] / f0n - 1, 0.035, delta=0.01)
 
     def broken(self, edit):
         with open(NOMINAL) as fh:
