@@ -139,6 +139,40 @@ Xrail vdd 0 iref vddt vcm tuned_rail
 """
 
 
+def rail_loads(full=True):
+    """The tuned rail's other loads in the IP at code 72 and QCODE 32, so that
+    VDDT, which falls with the rail's load (about 0.7 mV between the blocks
+    on a lightly loaded rail and the top at fast_hot), is the IP's: both
+    common-mode networks, comparators A, B and V2's dummy (inputs at VCM),
+    the output buffer and its V2 dummy (1 pF a side on the buffer), and the
+    arrays' on units as self-loaded inverters (three gm_array7 at code 72,
+    two gm_array6 at QCODE 32, and the 16-unit bit that holds the gm2
+    dummy's drains). The transient decks take the light set (both
+    common-mode networks and the output buffer, about 45 uA): the arrays
+    and comparators there cost about 100 CPU-s a corner."""
+    light = """XL1 l1p l1n vddt 0 cm_ctrl
+XL2 l2p l2n vddt 0 cm_ctrl
+XLB cm cm lbp lbn vddt 0 out_buffer
+CLBP lbp 0 1p
+CLBN lbn 0 1p"""
+    if not full:
+        return "* the rail's other loads (light set)\n" + light
+    c72 = " ".join("vdd" if (72 >> k) & 1 else "0" for k in range(7))
+    c72b = " ".join("0" if (72 >> k) & 1 else "vdd" for k in range(7))
+    q32 = " ".join("vdd" if (32 >> k) & 1 else "0" for k in range(6))
+    q32b = " ".join("0" if (32 >> k) & 1 else "vdd" for k in range(6))
+    arrays = "\n".join(f"XLA{j} la{j}p la{j}n la{j}p la{j}n {c72} {c72b} vddt 0 gm_array7" for j in range(3))
+    arrays += "\n" + "\n".join(f"XLQ{j} lq{j}p lq{j}n lq{j}p lq{j}n {q32} {q32b} vddt 0 gm_array6" for j in range(2))
+    return f"""* the rail's other loads, as in the IP at code 72 and QCODE 32
+{light}
+XLCA cm cm lca vddt vdd 0 comparator
+XLCB cm cm lcb vddt vdd 0 comparator
+XLCD cm cm lcd vddt vdd 0 comparator
+XLBD cm cm lbdp lbdn vddt 0 out_buffer
+{arrays}
+XLH lh lh lh lh vddt 0 vddt 0 gm_bit units=16"""
+
+
 # ---------------------------------------------------------------- 1a: blocks
 def blocks_deck():
     """gm_array7 and gm_array6, two instances each on one tuned rail: `i`
@@ -178,11 +212,9 @@ def blocks_deck():
                             f"echo \"fig s{st}_{arr}_{y}_re = $&yr\"\necho \"fig s{st}_{arr}_{y}_im = $&yi\"")
         runs.append("\n".join(alters) + f"\nac lin 1 {F_BLOCK} {F_BLOCK}\n" + "\n".join(lets) + "\ndestroy all")
     return rail_deck(f"model: gm_array7 and gm_array6 two-port admittances at {F_BLOCK:g} Hz, per bit", f"""
-* the rail's other loads in the IP, as at code 0: both common-mode networks
-XL1 l1p l1n vddt 0 cm_ctrl
-XL2 l2p l2n vddt 0 cm_ctrl
 * ports at VCM through AC sources (a bench buffer of the VCM pin)
 Ecm cm 0 vcm 0 1
+{rail_loads()}
 {chr(10).join(ports)}
 {chr(10).join(en)}
 Xa7i a7iinp a7iinn a7ioutp a7ioutn {c7} vddt 0 gm_array7
@@ -283,9 +315,9 @@ def top_deck():
 
 # ------------------------------------------------------------ 1c: comparator
 def comp_deck(b_amp, b_cm):
-    """Comparator alone on the tuned rail, loaded as the rail is at code 0
-    (both common-mode networks, the output buffer into 1 pF a side; alone,
-    the rail oscillated: doc/trim_budget.md), input through 1 kohm a side,
+    """Comparator alone on the tuned rail, the rail loaded by the light set
+    of rail_loads (with the comparator alone the rail oscillated:
+    doc/trim_budget.md), input through 1 kohm a side,
     output into a kit flip-flop's clock. A: 60 mV at VCM; B: b_amp at VCM +
     b_cm. Delays on the third cycle (2 ns steps), from the zero crossing of
     the differential pin voltage to the output at VDD/2."""
@@ -314,18 +346,14 @@ echo "fig comp_{name}_td_fall_ns = $&df"
 echo "fig comp_{name}_period_ns = $&per"
 destroy all""")
     return rail_deck(f"model: comparator delays, A at 60 mV and B at {b_amp * 1e3:.1f} mV, {FREF:g} Hz", f"""
-Ecm vcmb 0 vcm 0 1
-Vcmo vcmo vcmb dc 0
+Ecm cm 0 vcm 0 1
+Vcmo vcmo cm dc 0
 Vsp sp vcmo SIN(0 0.03 {FREF})
 Vsn sn vcmo SIN(0 -0.03 {FREF})
 Rsp sp inp 1k
 Rsn sn inn 1k
 Xc inp inn out vddt vdd 0 comparator
-XL1 l1p l1n vddt 0 cm_ctrl
-XL2 l2p l2n vddt 0 cm_ctrl
-XLB vcmb vcmb lbp lbn vddt 0 out_buffer
-CLBP lbp 0 1p
-CLBN lbn 0 1p
+{rail_loads(full=False)}
 Xw out 0 cparasitic c=5f
 Xff q out d rb vdd 0 sg13g2_dfrbpq_1
 Vd d 0 0
@@ -357,9 +385,8 @@ echo "fig unit_gm_{tag}_s = $&gm"
 echo "fig unit_cg_{tag}_f = $&cg"
 destroy all""")
     return rail_deck(f"model: unit gm and gate charge at 5 mV and at {amp_side * 1e3:.1f} mV a side", f"""
-XL1 l1p l1n vddt 0 cm_ctrl
-XL2 l2p l2n vddt 0 cm_ctrl
 Ecm cm 0 vcm 0 1
+{rail_loads(full=False)}
 Ven en 0 {VDD}
 Venb enb 0 0
 Vip ip cm SIN(0 5m {FREF})

@@ -254,5 +254,37 @@ class ParamsAndPulse(unittest.TestCase):
                 wmo.read_pulse(path, (48, 72))  # code 48 missing
 
 
+class McStats(unittest.TestCase):
+    def test_known(self):
+        e = [1.0, -1.0, 3.5, -4.5, 2.0]
+        st = wmo.mc_stats(e, [True] * 5)
+        self.assertAlmostEqual(st["mean"], 0.2, places=12)
+        self.assertAlmostEqual(st["sigma"], float(np.std(e, ddof=1)), places=12)
+        self.assertAlmostEqual(st["hi3"], 0.2 + 3 * st["sigma"], places=12)
+        self.assertAlmostEqual(st["abs3"], st["hi3"], places=12)
+        self.assertAlmostEqual(st["worst"], 4.5, places=12)
+        self.assertAlmostEqual(st["yield_4"], 0.8, places=12)
+        self.assertAlmostEqual(st["yield_3"], 0.6, places=12)
+
+    def test_both_orders_and_sign(self):
+        a = wmo.mc_stats([1.0, 2.0, -5.0], [True] * 3)
+        b = wmo.mc_stats([-5.0, 2.0, 1.0], [True] * 3)
+        self.assertEqual(a, b)
+        c = wmo.mc_stats([-1.0, -2.0, 5.0], [True] * 3)
+        self.assertAlmostEqual(c["mean"], -a["mean"], places=12)
+        self.assertAlmostEqual(c["abs3"], a["abs3"], places=12)
+
+    def test_unfinished_draw_is_a_miss(self):
+        st = wmo.mc_stats([0.5, float("nan"), -0.5], [True, False, True])
+        self.assertEqual(st["n_ok"], 2)
+        self.assertAlmostEqual(st["yield_4"], 2 / 3, places=12)
+
+    def test_bad_fails(self):
+        for e, ok in (([1.0], [True]), ([1.0, 2.0], [True]), ([1.0, float("inf")], [True, True]),
+                      ([1.0, 2.0, 3.0], [True, False, False])):
+            with self.assertRaises(wmo.ModelError):
+                wmo.mc_stats(e, ok)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -19,7 +19,6 @@ import wigmeas as wm  # noqa: E402
 import wigmodel as wmo  # noqa: E402
 
 NOMINAL = os.path.join(ROOT, "model", "params_nominal.txt")
-HAVE_IVERILOG = shutil.which("iverilog") is not None
 
 TRIM_TB = r"""
 `timescale 1ns / 1ps
@@ -81,7 +80,6 @@ def h_eq(p, ca, cb, q, f):
     return g1 / (y1 + g3 * g4 / y2)
 
 
-@unittest.skipUnless(HAVE_IVERILOG, "iverilog is not installed")
 class Model(unittest.TestCase):
     @classmethod
     def setUpClass(cls):

@@ -292,3 +292,29 @@ def worst_err_pct(pairs):
         e = abs(m / r - 1) * 100
         worst = e if worst is None else max(worst, e)
     return worst
+
+
+def mc_stats(errs_pct, ok, limits=(4.0, 3.0)):
+    """Statistics of trimmed f0 errors (%, signed) over Monte Carlo draws.
+    ok[i] is False for a draw whose trim did not finish (no DONE, or ERR);
+    such a draw counts as a miss at every limit and is left out of the
+    moments. Returns a dict: n, n_ok, mean, sigma (sample, n_ok - 1), lo3 and
+    hi3 (mean -+ 3 sigma), abs3 (max(|lo3|, |hi3|)), worst (largest |error|),
+    and yield_<limit> (fraction of all draws with |error| <= limit)."""
+    e = np.asarray(errs_pct, dtype=float)
+    k = np.asarray(ok, dtype=bool)
+    if e.ndim != 1 or e.size != k.size or e.size < 2:
+        raise ModelError("mc_stats: need two draws at least, with one flag each")
+    if not np.all(np.isfinite(e[k])):
+        raise ModelError("mc_stats: an error of a finished draw is not finite")
+    good = e[k]
+    if good.size < 2:
+        raise ModelError("mc_stats: fewer than two finished draws")
+    mean, sd = float(good.mean()), float(good.std(ddof=1))
+    out = {"n": int(e.size), "n_ok": int(good.size), "mean": mean, "sigma": sd,
+           "lo3": mean - 3 * sd, "hi3": mean + 3 * sd,
+           "abs3": max(abs(mean - 3 * sd), abs(mean + 3 * sd)),
+           "worst": float(np.max(np.abs(good)))}
+    for lim in limits:
+        out[f"yield_{lim:g}"] = float(np.count_nonzero(k & (np.abs(np.where(k, e, 0)) <= lim)) / e.size)
+    return out
