@@ -187,13 +187,15 @@ class Model(unittest.TestCase):
         return r
 
     def test_missing_unknown_garbled_fail(self):
+        def put(name, text):  # the line of parameter `name` replaced by text
+            return lambda ls: [text if ln.split() and ln.split()[0] == name else ln for ln in ls]
         cases = {
             "missing": lambda ls: [ln for ln in ls if not ln.startswith("gm7_b3_s")],
             "unknown": lambda ls: ls + ["gm8_b0_s 1e-6"],
             "twice": lambda ls: ls + ["tau_ns 20"],
-            "garbled": lambda ls: [ln.replace("1000", "1k0") if ln.startswith("rs_ohm") else ln for ln in ls],
-            "extra word": lambda ls: [ln.replace("22 ", "22 ns ") if ln.startswith("tau_ns") else ln for ln in ls],
-            "negative": lambda ls: [ln.replace("3000", "-3000") if ln.startswith("r1_mim_ohm") else ln for ln in ls],
+            "garbled": put("rs_ohm", "rs_ohm 1k0"),
+            "extra word": put("tau_ns", "tau_ns 21.6 ns"),
+            "negative": put("r1_mim_ohm", "r1_mim_ohm -2590"),
         }
         for name, edit in cases.items():
             r = self.broken(edit)
