@@ -2,15 +2,17 @@
 """model: the real-number model of wigtrim against transistor f0, one corner.
 
 1. Block runs -> the model's parameters (schematic, the corner's models):
-   a. blocks: gm_array7 and gm_array6 on the tuned rail, ports held at VCM,
-      small-signal two-port admittances at 500 kHz with every bit off and with
-      each bit on alone: per-bit gm, input and output capacitance and
-      conductance (on less off), the excess phase of gm_array7 as a pole.
-   b. top, every bit off (code 0 on both buses, QCODE 0): the admittance of
-      each node (pins, V1, V2) with the other two held, from 100 kHz to
-      2 MHz, fitted as G + s Cd + s Cm / (1 + s R Cm): what the nodes carry
-      besides the switched units (MIM banks and their rppd, common-mode
-      networks, comparator and buffer inputs and their V2 dummies, off units).
+   a. blocks: gm_array7 and gm_array6 on the tuned rail (loaded as in the IP
+      at code 72), ports held at VCM, small-signal two-port admittances at
+      500 kHz with every bit off and with each bit on alone: per-bit gm,
+      input and output capacitance and conductance (on less off), the
+      excess phase of gm_array7 as a pole.
+   b. top at code 127 and QCODE 63: the admittance of each node (pins, V1,
+      V2) with the other two held, from 150 kHz to 2 MHz, fitted as
+      G + s Cd + s Cm / (1 + s R Cm), less every bit's extra from (a): what
+      the nodes carry with every bit off (MIM banks and their rppd,
+      common-mode networks, comparator and buffer inputs and their V2
+      dummies, off units).
    c. comparator (on the tuned rail, loaded as in the IP): rising and falling
       delay of A (60 mV at VCM) and of B (V1's trim amplitude at V1's common
       mode), from the zero crossing at its pins to its output at VDD/2.
@@ -139,7 +141,7 @@ Xrail vdd 0 iref vddt vcm tuned_rail
 """
 
 
-def rail_loads(full=True):
+def rail_loads(full=True, arrays=True):
     """The tuned rail's other loads in the IP at code 72 and QCODE 32, so that
     VDDT, which falls with the rail's load (about 0.7 mV between the blocks
     on a lightly loaded rail and the top at fast_hot), is the IP's: both
@@ -147,7 +149,8 @@ def rail_loads(full=True):
     the output buffer and its V2 dummy (1 pF a side on the buffer), and the
     arrays' on units as self-loaded inverters (three gm_array7 at code 72,
     two gm_array6 at QCODE 32, and the 16-unit bit that holds the gm2
-    dummy's drains). The transient decks take the light set (both
+    dummy's drains; arrays=False leaves the arrays to the block deck's own
+    instances). The transient decks take the light set (both
     common-mode networks and the output buffer, about 45 uA): the arrays
     and comparators there cost about 100 CPU-s a corner."""
     light = """XL1 l1p l1n vddt 0 cm_ctrl
@@ -161,66 +164,51 @@ CLBN lbn 0 1p"""
     c72b = " ".join("0" if (72 >> k) & 1 else "vdd" for k in range(7))
     q32 = " ".join("vdd" if (32 >> k) & 1 else "0" for k in range(6))
     q32b = " ".join("0" if (32 >> k) & 1 else "vdd" for k in range(6))
-    arrays = "\n".join(f"XLA{j} la{j}p la{j}n la{j}p la{j}n {c72} {c72b} vddt 0 gm_array7" for j in range(3))
-    arrays += "\n" + "\n".join(f"XLQ{j} lq{j}p lq{j}n lq{j}p lq{j}n {q32} {q32b} vddt 0 gm_array6" for j in range(2))
+    loads = "\n".join(f"XLA{j} la{j}p la{j}n la{j}p la{j}n {c72} {c72b} vddt 0 gm_array7" for j in range(3))
+    loads += "\n" + "\n".join(f"XLQ{j} lq{j}p lq{j}n lq{j}p lq{j}n {q32} {q32b} vddt 0 gm_array6" for j in range(2))
     return f"""* the rail's other loads, as in the IP at code 72 and QCODE 32
 {light}
 XLCA cm cm lca vddt vdd 0 comparator
 XLCB cm cm lcb vddt vdd 0 comparator
 XLCD cm cm lcd vddt vdd 0 comparator
 XLBD cm cm lbdp lbdn vddt 0 out_buffer
-{arrays}
+{loads if arrays else ""}
 XLH lh lh lh lh vddt 0 vddt 0 gm_bit units=16"""
 
 
 # ---------------------------------------------------------------- 1a: blocks
 def blocks_deck():
-    """gm_array7 and gm_array6, two instances each on one tuned rail: `i`
-    driven at its inputs (outputs held), `o` driven at its outputs (inputs
-    held); the ports sit at VCM. State 0: every bit off; state k (1..7): bit
-    k - 1 on alone (gm_array6 has six bits: state 7 leaves it off)."""
-    en = []
-    for k in range(7):
-        en.append(f"Ve7_{k} e7_{k} 0 0\nVeb7_{k} eb7_{k} 0 {VDD}")
-    for k in range(6):
-        en.append(f"Ve6_{k} e6_{k} 0 0\nVeb6_{k} eb6_{k} 0 {VDD}")
-    c7 = " ".join(f"e7_{k}" for k in range(7)) + " " + " ".join(f"eb7_{k}" for k in range(7))
-    c6 = " ".join(f"e6_{k}" for k in range(6)) + " " + " ".join(f"eb6_{k}" for k in range(6))
-    ports = []
-    for arr in ("a7", "a6"):
-        for inst, drive in (("i", "in"), ("o", "out")):
-            for port in ("in", "out"):
-                ac = "ac 0.5" if port == drive else "ac 0"
-                ports.append(f"V{arr}{inst}{port}p {arr}{inst}{port}p cm dc 0 {ac}")
-                ports.append(f"V{arr}{inst}{port}n {arr}{inst}{port}n cm dc 0 {ac} 180")
-    runs = []
-    for st in range(8):
-        alters = []
-        for k in range(7):
-            on = st == k + 1
-            alters.append(f"alter Ve7_{k} dc = {lv(on)}\nalter Veb7_{k} dc = {lv(not on)}")
-        for k in range(6):
-            on = st == k + 1
-            alters.append(f"alter Ve6_{k} dc = {lv(on)}\nalter Veb6_{k} dc = {lv(not on)}")
-        lets = []
-        for arr in ("a7", "a6"):
+    """gm_array7 and gm_array6 on one tuned rail, one operating point and one
+    AC run: for each state, two instances of each array with the state's
+    enables, `i` driven at its inputs (outputs held), `o` at its outputs
+    (inputs held); the ports sit at VCM. State 0 has every bit off, state k
+    (1..7) bit k - 1 on alone (gm_array6 has six bits). The instances' on
+    units load the rail about as the IP's arrays do at code 72."""
+    inst, ports, lets = [], [], []
+    for arr, nb, cell in (("a7", 7, "gm_array7"), ("a6", 6, "gm_array6")):
+        for st in range(nb + 1):
+            en = " ".join("vdd" if st == k + 1 else "0" for k in range(nb))
+            enb = " ".join("0" if st == k + 1 else "vdd" for k in range(nb))
+            for i, drive in (("i", "in"), ("o", "out")):
+                nm = f"{arr}{i}{st}"
+                for port in ("in", "out"):
+                    ac = "ac 0.5" if port == drive else "ac 0"
+                    ports.append(f"V{nm}{port}p {nm}{port}p cm dc 0 {ac}")
+                    ports.append(f"V{nm}{port}n {nm}{port}n cm dc 0 {ac} 180")
+                inst.append(f"X{nm} {nm}inp {nm}inn {nm}outp {nm}outn {en} {enb} vddt 0 {cell}")
             # current into the block at a port per differential volt: -i(V)
-            for y, inst, port in (("y11", "i", "in"), ("y21", "i", "out"),
-                                  ("y12", "o", "in"), ("y22", "o", "out")):
-                lets.append(f"let yy = -(i(V{arr}{inst}{port}p) - i(V{arr}{inst}{port}n))\n"
+            for y, i, port in (("y11", "i", "in"), ("y21", "i", "out"), ("y12", "o", "in"), ("y22", "o", "out")):
+                nm = f"{arr}{i}{st}"
+                lets.append(f"let yy = -(i(V{nm}{port}p) - i(V{nm}{port}n))\n"
                             f"let yr = real(yy)\nlet yi = imag(yy)\n"
                             f"echo \"fig s{st}_{arr}_{y}_re = $&yr\"\necho \"fig s{st}_{arr}_{y}_im = $&yi\"")
-        runs.append("\n".join(alters) + f"\nac lin 1 {F_BLOCK} {F_BLOCK}\n" + "\n".join(lets) + "\ndestroy all")
+    runs = [f"ac lin 1 {F_BLOCK} {F_BLOCK}"] + lets
     return rail_deck(f"model: gm_array7 and gm_array6 two-port admittances at {F_BLOCK:g} Hz, per bit", f"""
 * ports at VCM through AC sources (a bench buffer of the VCM pin)
 Ecm cm 0 vcm 0 1
-{rail_loads()}
+{rail_loads(arrays=False)}
 {chr(10).join(ports)}
-{chr(10).join(en)}
-Xa7i a7iinp a7iinn a7ioutp a7ioutn {c7} vddt 0 gm_array7
-Xa7o a7oinp a7oinn a7ooutp a7ooutn {c7} vddt 0 gm_array7
-Xa6i a6iinp a6iinn a6ioutp a6ioutn {c6} vddt 0 gm_array6
-Xa6o a6oinp a6oinn a6ooutp a6ooutn {c6} vddt 0 gm_array6""", runs)
+{chr(10).join(inst)}""", runs)
 
 
 # ------------------------------------------------------ 1b and 3: the top
