@@ -317,10 +317,15 @@ module wigtrim_model (
       .err     (err)
   );
 
-  // phase flip-flop (sg13g2_dfrbpq_1): out_sq on the rising edge of ref_sq
+  // phase flip-flop (sg13g2_dfrbpq_1): out_sq on the rising edge of ref_sq;
+  // its reset is a level: a RST_N low from time 0 (no edge) clears it too
   always @(posedge ref_sq or negedge rst_n)
     if (!rst_n) lead <= 1'b0;
     else lead <= #(tcq) out_sq;
+  initial begin
+    #0;
+    if (rst_n === 1'b0) lead = 1'b0;
+  end
 
   // ------------------------------------------------------------ integration
   // states: Vp (pins), V1, M1 (V1's bank), V2, M2, and the transconductor
