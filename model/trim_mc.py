@@ -15,6 +15,7 @@ with the command, to --out.
 import argparse
 import os
 import resource
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -122,6 +123,7 @@ def main():
     with open(a.out, "w") as fh:
         fh.write(text)
     sys.stdout.write(text)
+    shutil.rmtree(tmp)
 
 
 if __name__ == "__main__":

@@ -84,8 +84,35 @@ Figures: `f0_err_pct` (the worst of the three), `f0_tr_khz_C`,
 `f0_model_khz_C`, `q_tr_C`, `q_model_C`, `f0_eq_khz_C` (the model's own
 equations), `cpu_s`.
 
-Results: doc/results/model.txt (`make model`) and doc/results/trim_mc.txt
-(`make trim-mc`).
+## Results
+
+`make model` (doc/results/model.txt; the bench model at each corner: block
+runs on the schematic, the model in Icarus, the transistor AC of the top on
+the schematic). f0 in kHz, model against transistors; the row's limit is 3%.
+
+| corner | f0 48: tr / model | f0 72: tr / model | f0 112: tr / model | Q 72: tr / model | f0_err_pct | CPU-s |
+|---|---|---|---|---|---|---|
+| typ | 338.87 / 339.09 | 483.84 / 483.25 | 700.36 / 696.96 | 2.87 / 2.85 | 0.48 | 61 |
+| slow | 286.61 / 287.08 | 411.25 / 411.22 | 599.80 / 597.80 | 2.75 / 2.73 | 0.33 | 95 |
+| fast | 395.94 / 395.85 | 562.04 / 560.71 | 806.43 / 801.24 | 3.00 / 2.98 | 0.64 | 83 |
+| slow_cold | 390.32 / 389.75 | 555.46 / 553.53 | 798.98 / 793.32 | 3.18 / 3.13 | 0.71 | 96 |
+| fast_hot | 284.59 / 287.12 | 410.31 / 411.45 | 602.13 / 600.36 | 2.49 / 2.51 | 0.89 | 39 |
+
+The planted fault tests/faults/filter_code_bus_slip.patch (gm4's bits 3
+and 4 swapped in spice/filter.spice), on a patched copy at typ: the
+transistor f0 moves to 312.3 / 506.1 / 679.6 kHz, the model's stays, and
+f0_err_pct is 9.09% (the row fails, as it must).
+
+`make trim-mc` (doc/results/trim_mc.txt; the model with the bench model's
+fast_hot parameters, 1,000 draws, seed 1, unit gm sigma 1.1% (architecture
+section 5's bound for the series-NMOS unit), comparator offset sigma 1.35 mV
+(comp_offset, 30 seeds at typ, schematic: 1.348 mV), 701 CPU-s): every
+trim finished; trimmed f0 error mean -1.19%, sigma 0.44%, 3-sigma 2.52%;
+yield 100% within 4% and within 3%. Without mismatch the model trims to
+code 89, -1.12%, where the tester's transistors trim to code 93, +2.38%
+(README): the model does not carry the filter's own large-signal shift at
+fast_hot (below), so its mean is not the transistors'; its spread is the
+mismatch's.
 
 ## What the model leaves out
 
