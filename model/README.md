@@ -99,9 +99,11 @@ the schematic). f0 in kHz, model against transistors; the row's limit is 3%.
 | fast_hot | 284.59 / 287.12 | 410.31 / 411.45 | 602.13 / 600.36 | 2.49 / 2.51 | 0.89 | 39 |
 
 The planted fault tests/faults/filter_code_bus_slip.patch (gm4's bits 3
-and 4 swapped in spice/filter.spice), on a patched copy at typ: the
-transistor f0 moves to 312.3 / 506.1 / 679.6 kHz, the model's stays, and
-f0_err_pct is 9.09% (the row fails, as it must).
+and 4 swapped in spice/filter.spice), `signoff sim signoff/wigtrim.toml
+model --corner typ` on a patched copy: the transistor f0 moves to 312.3 /
+506.1 / 679.6 kHz at codes 48 / 72 / 112, the model's stays at 339.1 /
+483.3 / 697.0 kHz, and f0_err_pct is 8.59% (the row fails, as it must).
+The fault's run at the other four corners was not made.
 
 `make trim-mc` (doc/results/trim_mc.txt; the model with the bench model's
 fast_hot parameters, 1,000 draws, seed 1, unit gm sigma 1.1% (architecture
