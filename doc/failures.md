@@ -386,3 +386,21 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   32.0 ns (200 mV); typ is unchanged (37.72 and 27.31 ns).
 - Bench: comp_delay (signoff sim of benches/crossings.toml at
   x_ss_cold_high, and of signoff/wigtrim.toml at typ), schematic.
+
+## 31. The logic bench's high-code trims ended 4-6 codes low (logic bench, model)
+
+- Symptom: `make logic`: the trim whose small-signal ideal code is 126.6
+  ended at 121, and the mid-trim reset case (ideal 100) at 97; the other 12
+  cases passed, and every decision followed its votes (the bench's
+  scoreboard), so trim_sar searched as designed.
+- Cause: the model's large-signal gm term (ls3_per_v2, from one unit's gm
+  at the trim swing) raises f0 with V1's swing, which grows with Q(32) at
+  high codes: about +4.5% at code 127. The tester's trim budget at typ has
+  the filter's large-signal term at 0.00% at code 75, where the model's
+  term gives +1.5%, so the model overstates it there.
+- Fix: the logic bench runs the model with the large-signal term off and
+  checks each result against the small-signal ideal code (14 cases, 0
+  failures); the model's large-signal term stays out of model_f0 (a
+  small-signal figure) and is listed in model/README.md as not matched to
+  the transistors' trim.
+- Bench: logic (benches/logic.sh), model (model/params_nominal.txt).

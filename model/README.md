@@ -121,7 +121,10 @@ mismatch's.
 - The large-signal term is the unit's (gm and gate charge at the swing);
   the filter's own large-signal shift at fast_hot (about -3.7% of f0 at the
   trim swing, doc/trim_budget.md) is not reproduced, so the model's trimmed
-  code there is lower than the tester's.
+  code there is lower than the tester's; at typ the unit's term gives +1.5%
+  of f0 at code 75 where the trim budget has the filter's at 0.00%. The
+  term is therefore not matched to the transistors' trim: the logic bench
+  runs the model with it off (benches/logic.sh, doc/failures.md entry 31).
 - The rail's load regulation with the code (VDDT falls as more units turn
   on); V1's common mode; the comparator's delay against its common mode;
   the gate-drain couplings between V1 and V2 (they cancel for code_a =
