@@ -78,12 +78,22 @@ make test                # what CI runs: measurement tests, signoff run, pending
 ```
 
 `make sim BENCH=startup CORNER=slow_cold` runs one bench at one corner.
+Other targets: `make model` (the model bench at five corners), `make logic`
+(the trim logic's Icarus bench), `make flow` (OpenROAD flow of trim_sar),
+`make layout` (the drawn gm3 core's GDS), `make trim-mc` (the model's trim
+over 1,000 mismatch draws), `make tester-mc` (the tester over mismatch
+samples), `make crossings` (each block's shortest bench at the crossing
+corners), the trim budget's `make large-signal`, `gm-swing`, `nqs`,
+`comp-delay`, `settling`, and `make datasheet` (the datasheet's plots from the
+last sign-off run; needs matplotlib). Recorded targets write doc/results/.
 
 The project needs the sign-off command `signoff` (on PATH), with ngspice 45,
-Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run
-signoff/wigtrim.toml` judges every row of the specification; its last line is
-the verdict, and only **SIGNOFF PASS** is signed off. What is not met or not
-built yet is listed, with its reason, in `signoff/pending`.
+Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`),
+KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`; `make deps`
+checks them. `signoff run signoff/wigtrim.toml` judges every row of the
+specification; its last line is the verdict, and only **SIGNOFF PASS** is
+signed off. What is not met or not built yet is listed, with its reason, in
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -91,9 +101,15 @@ built yet is listed, with its reason, in `signoff/pending`.
 |---|---|
 | spice/ | one block a file (gm_bit, gm2_bit, gm_array7, gm_array6, cm_ctrl, gm3_core, filter, tuned_rail, comparator, out_buffer, top wigtrim) |
 | rtl/ | trim_sar.sv, the synthesisable trim logic |
-| benches/ | ngspice decks and the tester command bench (tester.py); trim_sar_cosim.sv wraps the logic for d_cosim |
-| tools/ | wigmeas.py: f0 and Q from AC data, HD3 by FFT over whole cycles, noise integration, step statistics, the two-point Q step |
+| model/ | wigtrim_model.sv, the real-number model (filter, comparators, phase flip-flop, rtl/trim_sar.sv inside), its parameter file format and nominal set, the trim Monte Carlo; model/README.md |
+| flow/ | ORFS configuration, SDC and scripts of trim_sar on sg13g2_stdcell; flow/README.md |
+| benches/ | ngspice decks; command benches tester.py, model.py, logic.sh (with logic_tb.sv), flow.sh; trim_sar_cosim.sv wraps the logic for d_cosim; crossings.toml and tester_mc.toml add corners or a sampled row for make targets |
+| tools/ | wigmeas.py: f0 and Q from AC data, HD3 by FFT over whole cycles, noise integration, step statistics, the two-point Q step, codes at clock edges; wigmodel.py: the model bench's fits and parameter file; datasheet_plots.py |
 | tests/ | tests of tools/ (`make unit`); tests/cases/ holds their inputs |
 | signoff/ | wigtrim.toml, gm3_core.toml (the drawn core), the locked limits copy, pending |
 | layout/ | gm3_core.py: the klayout.db script of the drawn gm3 core (`make layout`) |
-| doc/ | design_review.rst, failures.md, trim_budget.md, tester_speed.md, gm3_core_layout.md, runs/ and results/ (recorded make targets), plots/ |
+| doc/ | datasheet.md, design_review.rst, failures.md, trim_budget.md, tester_speed.md, gm3_core_layout.md, runs/ and results/ (recorded make targets), plots/ |
+
+## Licence
+
+Apache License 2.0 (LICENSE), as the kit's own open designs carry.
