@@ -414,3 +414,14 @@ its failing case. "Tester" figures below name the run that made them.
        exceeded the total squared many times), so no per-device list is
        given. The row (150 uVrms) is met at every corner
      - tester.noise_uvrms every corner
+
+The model, its bench, the logic bench, the logic's flow and the planted
+faults
+------------------------------------------------------------------------------
+
+These add views and benches (model/, benches/model.py, benches/logic_tb.sv,
+flow/, tests/faults/); no block's topology, pin, sequence or budget changed,
+so no review of a changed plan was held for them. Two bench settings changed
+with them: the tester's trim deck takes rshunt 1e10 (doc/failures.md, entry
+29) and comp_delay's reference source has 1 Gohm and 1 pF (entry 30); the
+logic bench runs the model with its large-signal term off (entry 31).
