@@ -349,30 +349,40 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Bench: tester (hand runs at five corners) and its HD3 deck at fast with
   each pair of V2 loads (schematic).
 
-## 29. The trim stopped at 8.2 us at typ and was run again whole (tester)
+## 29. The trim stopped with 'timestep too small' and was run again whole (tester)
 
 - Symptom: the tester's trim at typ (backward Euler, reltol 1e-3,
   rshunt 1e12) stopped with 'Timestep too small; time = 8.21732e-06,
   timestep = 2.5e-20: cause unrecorded' after 1,313 iterations on its last
   point, 160 ns after a reference edge with no logic event near; the
   fallback (the whole trim again at reltol 3e-4) gave code 75 and
-  501.08 kHz at 2,630 CPU-s. In the CI run 3 of 5 corners took the fallback.
-- Cause: not found in the circuit. A 10 us copy of the trim deck repeats
-  it at the same time; it ran past with reltol 5e-4 (30,026 iterations) or
-  with rshunt 1e10 at reltol 1e-3 (21,903), and still stopped with vntol
-  1e-5 (at 7.0 us). A node conductance of 1e-10 S to ground lets Newton
-  converge where 1e-12 S did not: some node is left almost floating while
-  a comparator switches (the off units' stack nodes are such nodes,
-  entry 14).
-- Fix: the trim deck's rshunt is 1e10 (100 pA a volt; the smallest bias
-  current in the circuit is 45 nA, the leak on VDD's nodes about 40 nW,
-  0.03% of the power). Whole tester runs on a copy: typ code 75,
-  501.08 kHz, no fallback, 1,477 CPU-s (the same code and f0 as the
-  fallback run); fast_hot code 93, 511.91 kHz (+2.38%), no fallback,
-  1,344 CPU-s, the same figures as the CI run with rshunt 1e12. The
-  fallback stays for a stall at another corner.
-- Bench: tester (signoff sim at typ and fast_hot on a copy; hand runs of
-  the 10 us deck), schematic.
+  501.08 kHz at 2,630 CPU-s. In the CI run 3 of 5 corners took the
+  fallback. With rshunt 1e10 two mismatch samples at fast_hot (make
+  tester-mc, seeds 1 and 2) stopped at 31.4 us (cause unrecorded) and
+  26.4 us ('trouble with node "iref"').
+- Cause: not found in the circuit. Copies of the trim deck cut short repeat
+  each stop at the same time. A node conductance above ngspice's defaults
+  lets Newton converge: some node is left almost floating while a
+  comparator switches (the off units' stack nodes are such nodes, entry
+  14), and the IREF node is a weak-inversion diode (about 25 uS) fed by an
+  ideal source.
+- Runs (copies cut short, schematic): typ 10 us: rshunt 1e12 stops at
+  8.2 us; reltol 5e-4 runs (30,026 iterations); rshunt 1e10 runs (21,903);
+  vntol 1e-5 stops at 7.0 us; rshunt 1e10, gmin 1e-11 and 10 pF at IREF
+  runs (21,951). fast_hot seed 2, 30 us: rshunt 1e10 stops at 26.4 us;
+  with gmin 1e-11 it runs (64,191), with 10 pF at IREF it runs (64,149).
+  fast_hot seed 1, 35 us: with gmin 1e-11, with 10 pF, and with both it
+  runs (73,803 to 74,606).
+- Fix: the trim deck takes rshunt 1e10 and gmin 1e-11 (100 pA and 10 pA a
+  volt; the smallest bias current in the circuit is 45 nA, the leak on
+  VDD's nodes about 40 nW, 0.03% of the power), and the tester's IREF
+  source has 10 pF at its output (a current source's pin, probe and wiring
+  hold more). With rshunt 1e10 alone, whole tester runs at typ (code 75,
+  501.08 kHz, 1,477 CPU-s) and fast_hot (code 93, 511.91 kHz, +2.38%,
+  1,344 CPU-s) gave the same figures as with the fallback, without it.
+  The fallback stays for any stop left.
+- Bench: tester (signoff sim on a copy; make tester-mc; hand runs of the
+  decks cut short), schematic.
 
 ## 30. comp_delay stalled at ss, -10 C, 1.26 V (crossing x_ss_cold_high)
 
