@@ -99,11 +99,20 @@ XDH xd xd xd xd vddt 0 vddt 0 gm_bit units=16
 XW2P v2p 0 cparasitic c=50f
 XW2N v2n 0 cparasitic c=50f
 
-* Starting guesses for the operating point at every code (typ values): with
-* them each code's op converges by plain Newton steps in about 50 ms instead
-* of gmin stepping from zero; they do not move the solution.
-.nodeset v(vddt)=0.81 v(vcm)=0.364 v(inp)=0.364 v(inn)=0.364
-+ v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36 v(xd)=0.367
+* Starting guesses for the operating point at every code (typ values); they
+* do not move the solution. Each code's op starts from them again (an op
+* right after an op takes as many iterations). IREF, the one node fed by a
+* current, and the rail's inner nodes need them too: without them plain
+* Newton's solution runs to NaN from IREF (seen with gminsteps=0), even at
+* the last op's solution, and each code's op takes dynamic gmin stepping from
+* zero (about 220 iterations on the extracted core); with them, plain Newton
+* takes about 35, over mismatch samples too (without the rail's inner nodes
+* it failed at one schematic sample, whose input offset is 46 mV).
+.nodeset v(iref)=0.841 v(vddt)=0.81 v(vcm)=0.364 v(inp)=0.364
++ v(inn)=0.364 v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36
++ v(xd)=0.367 v(xrail.pg)=0.810 v(xrail.x0.vref)=0.813 v(xrail.x0.x)=0.807
++ v(xrail.x0.a)=0.569 v(xrail.x0.b)=0.570 v(xrail.x0.n1)=0.275
++ v(xrail.x0.n2)=0.276 v(xrail.x0.t)=0.232 v(xrail.x0.nb)=0.183
 
 .control
 set num_threads=1

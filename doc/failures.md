@@ -404,3 +404,26 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   small-signal figure) and is listed in model/README.md as not matched to
   the transistors' trim.
 - Bench: logic (benches/logic.sh), model (model/params_nominal.txt).
+
+## 32. f0_step: every code's operating point fell back to gmin stepping (f0_step)
+
+- Symptom: each code's op in f0_step took about 220 Newton iterations on
+  the extracted core (plain Newton failed after itl1 = 100, then dynamic gmin
+  stepping from zero): about 220 CPU-s a seed extracted, 33-66 s on the
+  schematic, against the deck's comment that its nodesets gave plain Newton.
+  Plain Newton failed even for an op run right after a converged op.
+- Cause: IREF, the one node fed by a current (1 uA into the rail's mirror
+  diode), had no nodeset; with gminsteps=0 the op's last node voltages were
+  NaN from IREF through the rail. With IREF alone added, plain Newton
+  converged at some mismatch samples and not at others (schematic sample 2,
+  input offset 46 mV), until the rail's inner nodes had nodesets too.
+  `.options klu` also failed the first op of the nominal extracted core with
+  IREF's nodeset only (singular matrix at C2's inner node r2n, then NaN).
+- Fix: nodesets on IREF and the rail's inner nodes (typ values); plain
+  Newton takes 33-35 iterations a code on both views. Typ, one seed:
+  extracted 217-223 s -> 65-68 s, schematic 33-66 s -> 12-23 s (signoff sim,
+  ngspice wall time on a loaded machine); f0 at every code within 0.0006%
+  of the old deck's, max_step_pct and min_step_pct the same to 3 digits
+  (--samples 0 and 2, both views). No KLU.
+- Bench: f0_step (`signoff sim signoff/gm3_core.toml f0_step --corner typ
+  --samples 0` and `--samples 2`; the same on signoff/wigtrim.toml).
