@@ -107,7 +107,8 @@ XW2N v2n 0 cparasitic c=50f
 * the last op's solution, and each code's op takes dynamic gmin stepping from
 * zero (about 220 iterations on the extracted core); with them, plain Newton
 * takes about 35, over mismatch samples too (without the rail's inner nodes
-* it failed at one schematic sample, whose input offset is 46 mV).
+* it failed at one schematic sample, whose input offset is 46 mV). At
+* slow_cold (schematic) each code still falls back to gmin stepping.
 .nodeset v(iref)=0.841 v(vddt)=0.81 v(vcm)=0.364 v(inp)=0.364
 + v(inn)=0.364 v(v2p)=0.36 v(v2n)=0.36 v(fb)=0.36 v(fbn)=0.36 v(w1)=0.36
 + v(xd)=0.367 v(xrail.pg)=0.810 v(xrail.x0.vref)=0.813 v(xrail.x0.x)=0.807

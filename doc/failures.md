@@ -424,6 +424,10 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   extracted 217-223 s -> 65-68 s, schematic 33-66 s -> 12-23 s (signoff sim,
   ngspice wall time on a loaded machine); f0 at every code within 0.0006%
   of the old deck's, max_step_pct and min_step_pct the same to 3 digits
-  (--samples 0 and 2, both views). No KLU.
+  (--samples 0 and 2, both views). The nodesets are typ values: at
+  slow_cold (schematic, no mismatch) the old and the new deck both fall
+  back to gmin stepping at every code (about 32 CPU-s each, same figures).
+  KLU on top gave 55-59 s a seed extracted at typ with the same figures,
+  but warned of singular matrices at slow_cold, so it is not used.
 - Bench: f0_step (`signoff sim signoff/gm3_core.toml f0_step --corner typ
   --samples 0` and `--samples 2`; the same on signoff/wigtrim.toml).
