@@ -51,7 +51,7 @@ signoff/gm3_core.toml` runs the 30 seeds.
 | Magic extraction, capacitance only | 2 s; 1,290 MOS, 555 wire capacitors | `signoff extract signoff/gm3_core.toml gm3_core` |
 | f0_step, extracted, 30 seeds | max_step_pct 2.308 to 2.385, min_step_pct 0.638 to 0.665 (limits 3 and 0) | `signoff run signoff/gm3_core.toml` (spec, 3120 s wall on 2 cores) |
 | f0_step, extracted, f0 over the 30 seeds | code 40: 285.0-300.4 kHz; 72: 487.2-514.4 kHz; 127: 795.1-841.5 kHz; code 72 repeated equals the first | same run |
-| f0_step CPU a seed, extracted | 220 s (hand run of signoff's deck, seed 1); plan: 10 s | `ngspice -b run.sp` in build/signoff/gm3_core/spec/f0_step/typ_sample_1 |
+| f0_step CPU a seed, extracted | 220 s (hand run of signoff's deck, seed 1); 65-68 s since the deck's nodesets on IREF and the rail's inner nodes (doc/failures.md, entry 32; samples 0, 1, 2 at typ, same figures to 3 digits); plan: 10 s | `ngspice -b run.sp` in build/signoff/gm3_core/spec/f0_step/typ_sample_1 |
 | f0_step, schematic core in the same deck, seed 1 | f0(72) 515.9 kHz against 508.4 kHz extracted | same deck with spice/gm3_core.spice in place of the extracted core |
 
 Where the extracted f0_step's time goes (3 codes, rusage): each code's
@@ -72,6 +72,11 @@ without mismatch max_step_pct 8.35 and min_step_pct -4.18 (`signoff sim
 signoff/gm3_core.toml f0_step --corner typ --samples 0` on a patched copy);
 with mismatch, the 20 seeds that ran before the fault's run timed out gave
 max_step_pct 8.15 to 8.49 and min_step_pct -4.36 to -4.00.
+
+With the faster deck the layout fault's f0_step entry is in
+signoff/gm3_core.toml: on a patched copy, extracted, no mismatch, max_step_pct
+8.22 and min_step_pct -4.14 (`signoff sim signoff/gm3_core.toml f0_step
+--corner typ --samples 0`, 61 CPU-s).
 
 The whole `signoff run signoff/gm3_core.toml -j 2` (112 min wall, 155 CPU-min)
 passed lock, DRC, LVS, pex and spec, and caught the fault by LVS; the f0_step
