@@ -380,7 +380,10 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   hold more). With rshunt 1e10 alone, whole tester runs at typ (code 75,
   501.08 kHz, 1,477 CPU-s) and fast_hot (code 93, 511.91 kHz, +2.38%,
   1,344 CPU-s) gave the same figures as with the fallback, without it.
-  The fallback stays for any stop left.
+  Not cured: with all three settings the whole trim of mismatch sample 3
+  at fast_hot (make tester-mc) stopped at 64.1 us (cause unrecorded) and
+  took the fallback. The fallback stays; a run that takes it costs about
+  twice (reltol 3e-4 needs about twice the CPU of 1e-3 here).
 - Bench: tester (signoff sim on a copy; make tester-mc; hand runs of the
   decks cut short), schematic.
 
