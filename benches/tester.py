@@ -54,7 +54,6 @@ REF = dict(
     tran="10n {t} 0 20n",
     hd3_settle=12,
     hd3_fft=10,
-    ciref="1p",            # capacitance at the IREF source's output
     fallback=None,
 )
 FAST = dict(
@@ -63,12 +62,9 @@ FAST = dict(
     ns=None,               # the logic's own NS (rtl/trim_sar.sv)
     after_done=5,
     # rshunt 1e10 (100 pA a volt from each node; under 0.1% of the smallest
-    # bias current of any block) and gmin 1e-11, with 10 pF at the IREF
-    # source: with rshunt 1e12, gmin 1e-12 and 1 pF the trim stopped with
-    # 'timestep too small' (cause unrecorded, or at node iref) at typ and in
-    # mismatch samples at fast_hot (doc/failures.md, entry 29)
-    options="method=gear maxord=1 reltol=1e-3 rshunt=1e10 gmin=1e-11",
-    ciref="10p",
+    # bias current of any block): with 1e12 the trim stopped with 'timestep
+    # too small, cause unrecorded' at 8.2 us at typ (doc/failures.md, entry 29)
+    options="method=gear maxord=1 reltol=1e-3 rshunt=1e10",
     tran="10n {t} 0 20n",  # trtol stays at ngspice's 1 (see the trim deck's solver note)
     hd3_settle=6,
     hd3_fft=4,
@@ -175,11 +171,10 @@ Iref iref 0 PWL(0 0 {T_RAMP} 1u)
 Riref iref 0 1g
 Ciref iref 0 1p
 """
-    return f"""* the tester's current source: 1 Gohm and {SET["ciref"]} at its output (pin, probe and wiring)
-Vdd vdd 0 {VDD}
+    return f"""Vdd vdd 0 {VDD}
 Iref iref 0 1u
 Riref iref 0 1g
-Ciref iref 0 {SET["ciref"]}
+Ciref iref 0 1p
 """
 
 

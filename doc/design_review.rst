@@ -352,10 +352,10 @@ its failing case. "Tester" figures below name the run that made them.
        against 5,033 CPU-s; fast_hot: code 91, 519.60 kHz both, 3,070
        against 4,705 CPU-s after a stalled first try). CI: 1,398-3,111
        CPU-s a corner, 52 min wall. For the stalls at reltol 1e-3 the
-       trim takes rshunt 1e10, gmin 1e-11 and 10 pF at the IREF source
-       (doc/failures.md, entry 29: typ 1,477 CPU-s with no fallback and
-       the same code and f0 with rshunt 1e10; two stalled mismatch samples
-       ran past their stops with the other two). Three recorded attempts
+       trim takes rshunt 1e10 (doc/failures.md, entry 29: typ 1,477 CPU-s
+       with no fallback and the same code and f0; mismatch samples still
+       stall, and gmin 1e-11 with 10 pF at IREF made it worse and was
+       withdrawn). Three recorded attempts
        at the plan's 600 CPU-s (settings and start point; trtol and step
        variants, doc/tester_speed.md; the stall) leave the trim transient
        at about 1,200-1,300 CPU-s (97,756 points at typ, 60% of them at
@@ -424,6 +424,6 @@ faults
 These add views and benches (model/, benches/model.py, benches/logic_tb.sv,
 flow/, tests/faults/); no block's topology, pin, sequence or budget changed,
 so no review of a changed plan was held for them. Two bench settings changed
-with them: the tester's trim deck takes rshunt 1e10 and gmin 1e-11 and its IREF source
-10 pF (doc/failures.md, entry 29) and comp_delay's reference source has 1 Gohm and 1 pF (entry 30); the
+with them: the tester's trim deck takes rshunt 1e10 (doc/failures.md, entry
+29) and comp_delay's reference source has 1 Gohm and 1 pF (entry 30); the
 logic bench runs the model with its large-signal term off (entry 31).

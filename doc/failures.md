@@ -373,17 +373,20 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   with gmin 1e-11 it runs (64,191), with 10 pF at IREF it runs (64,149).
   fast_hot seed 1, 35 us: with gmin 1e-11, with 10 pF, and with both it
   runs (73,803 to 74,606).
-- Fix: the trim deck takes rshunt 1e10 and gmin 1e-11 (100 pA and 10 pA a
-  volt; the smallest bias current in the circuit is 45 nA, the leak on
-  VDD's nodes about 40 nW, 0.03% of the power), and the tester's IREF
-  source has 10 pF at its output (a current source's pin, probe and wiring
-  hold more). With rshunt 1e10 alone, whole tester runs at typ (code 75,
-  501.08 kHz, 1,477 CPU-s) and fast_hot (code 93, 511.91 kHz, +2.38%,
-  1,344 CPU-s) gave the same figures as with the fallback, without it.
-  Not cured: with all three settings the whole trim of mismatch sample 3
-  at fast_hot (make tester-mc) stopped at 64.1 us (cause unrecorded) and
-  took the fallback. The fallback stays; a run that takes it costs about
-  twice (reltol 3e-4 needs about twice the CPU of 1e-3 here).
+- Tried: rshunt 1e10 with gmin 1e-11 and 10 pF at the IREF source (the
+  two changes that carried the cut-short copies past their stops). In whole
+  runs it did worse: mismatch samples 3, 4 and 5 at fast_hot (make
+  tester-mc; sample 3 at 64.1 us, cause unrecorded) and, in a CI run, typ,
+  fast_hot and slow_cold all stopped and took the fallback, where typ and
+  fast_hot had run clean with rshunt 1e10 alone. Withdrawn.
+- Fix: the trim deck takes rshunt 1e10 (100 pA a volt; the smallest bias
+  current in the circuit is 45 nA, the leak on VDD's nodes about 40 nW,
+  0.03% of the power). Whole tester runs at typ (code 75, 501.08 kHz,
+  1,477 CPU-s) and fast_hot (code 93, 511.91 kHz, +2.38%, 1,344 CPU-s)
+  gave the same figures as the fallback, without it; mismatch samples 1
+  and 2 at fast_hot still stopped (above). Not cured: the fallback stays,
+  and a run that takes it costs about twice (reltol 3e-4 needs about twice
+  the CPU of 1e-3 here).
 - Bench: tester (signoff sim on a copy; make tester-mc; hand runs of the
   decks cut short), schematic.
 
