@@ -215,9 +215,11 @@ Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
 + [derr ddone do6 do5 do4 do3 do2 do1 do0 db6 db5 db4 db3 db2 db1 db0 da6 da5 da4 da3 da2 da1 da0] sar
 Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3 do4 do5 do6 ddone derr]
 + [a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 o0 o1 o2 o3 o4 o5 o6 done err] d2a
-* Solver: 1 Tohm from every node to ground (rshunt), since the off units'
-* stacked NMOS nodes float between two off devices and the run stopped with
-* 'timestep too small' without it. Backward Euler (gear, maxord = 1): with
+* Solver: a shunt from every node to ground (rshunt: 10 Gohm with the fast
+* settings, 1 Tohm with the first cut's and the fallback), since the off
+* units' stacked NMOS nodes float between two off devices and the run
+* stopped with 'timestep too small' without it (doc/failures.md, entries 14
+* and 29). Backward Euler (gear, maxord = 1): with
 * second-order steps the run stopped with 'timestep too small' at the
 * release, or the kit flip-flop raced through in the simulation
 * (doc/failures.md, entry 13). reltol 1e-3 (the first cut's 1e-4 did not
