@@ -324,7 +324,9 @@ its failing case. "Tester" figures below name the run that made them.
        slow_cold, fast_hot; CI run, schematic).
        Not fixed yet to the 2% aim: a comparator with more gain before its
        decision (equal delays at 60 and 170 mV) and the cause of the
-       large-signal shift inside the filter remain open
+       large-signal shift inside the filter remain open. With mismatch at
+       fast_hot (make tester-mc, two seeds finished): +2.84% and +3.80%;
+       the model's 1,000 draws give a sigma of 0.44% (make trim-mc)
      - tester.f0_err_pct every corner; make large-signal
    * - W2
      - Q 2.63 (slow) and 2.69 (fast_hot) while the Q step sets the peak gain
@@ -382,8 +384,10 @@ its failing case. "Tester" figures below name the run that made them.
      - f0_step prints f0_ratio_127_40 (2.69 at typ); MIM share now 56%. The
        ratio is set by the gate capacitance of the units the code switches
        on, which a larger MIM share does not remove; the model takes C per
-       code (not built yet)
-     - f0_step (30 seeds at typ)
+       code (each bit's gate capacitance on and off, from the model bench's
+       block runs at the corner; model/README.md), and model_f0 is met at
+       the five corners (CI run)
+     - f0_step (30 seeds at typ), model
    * - W6
      - The phase flip-flop and the logic share the clock edge, so each vote
        reads the previous edge's sample.
