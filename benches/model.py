@@ -233,6 +233,11 @@ Vdd vdd 0 {VDD}
 Iref iref 0 1u
 Riref iref 0 1g
 Ciref iref 0 1p
+* a shunt of 10 Gohm from every node (1e-10 S against the nodes' microsiemens):
+* with the sign-off's 1 Tohm the top's operating point at code 72 failed at
+* slow_cold with gm4's bits 3 and 4 swapped (planted fault), 'trouble with
+* node iref' (doc/failures.md, entry 33)
+.options rshunt=1e10
 Vrst rst_n 0 0
 * input: two halves about VCM (a bench buffer of the VCM pin), 1 kohm a side
 Ecm cm 0 vcm 0 1

@@ -447,3 +447,22 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   but warned of singular matrices at slow_cold, so it is not used.
 - Bench: f0_step (`signoff sim signoff/gm3_core.toml f0_step --corner typ
   --samples 0` and `--samples 2`; the same on signoff/wigtrim.toml).
+
+## 33. The model bench's top failed its operating point under the code-bus fault (model)
+
+- Symptom: in a CI run the planted code-bus slip (gm4's bits 3 and 4
+  swapped) was not counted as caught: at slow_cold the model bench's top
+  deck stopped at code 72 ('Transient op failed, timestep too small ...
+  trouble with node "iref"': gmin and source stepping failed before it),
+  so model_f0 gave no value there, and a crash is no catch; the clean
+  circuit's operating point converged at every corner.
+- Cause: the top's operating point from nothing with 1 Tohm shunts and an
+  ideal current into the IREF diode (entries 14, 29 and 32 met the same
+  node).
+- Fix: the model bench's top deck takes rshunt 1e10 (1e-10 S a node,
+  against microsiemens at the filter nodes). The patched copy at slow_cold
+  then ran and failed the row (8.33%); the clean bench at the five corners
+  gave 0.47 (typ), 0.31 (slow), 0.63 (fast), 0.68 (slow_cold) and 0.89%
+  (fast_hot).
+- Bench: model (signoff sim at five corners, and at slow_cold on a copy
+  with tests/faults/filter_code_bus_slip.patch), schematic.
