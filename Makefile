@@ -90,8 +90,16 @@ budget: large-signal gm-swing nqs comp-delay settling
 # The drawn gm3 core (layout/gm3_core.py, IHP PCells) -> build/gds/gm3_core.gds;
 # signoff/gm3_core.toml checks it (DRC, LVS, f0_step on the extracted core).
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes its scratch files under /tmp by fixed names,
+# so two builds at once (the planted layout faults' copies) break each other
+# (doc/failures.md, entry 34): the build takes a lock there, starts from no
+# GDS and fails unless klayout wrote one and reported no error.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py
+	@mkdir -p build/gds; rm -f build/gds/gm3_core.gds
+	flock /tmp/ihp_sg13g2_pcell.lock env KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/gm3_core.py > build/gds/layout.log 2>&1; \
+	  rc=$$?; cat build/gds/layout.log; \
+	  if [ $$rc -ne 0 ] || grep -q '^ERROR' build/gds/layout.log || [ ! -s build/gds/gm3_core.gds ]; then \
+	    echo "layout: klayout failed or wrote no GDS (build/gds/layout.log)"; exit 1; fi
 
 # ---- Crossings (benches/crossings.toml) ------------------------------------
 # Each block's shortest bench once at every crossing corner (schematic):

@@ -466,3 +466,23 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   (fast_hot).
 - Bench: model (signoff sim at five corners, and at slow_cold on a copy
   with tests/faults/filter_code_bus_slip.patch), schematic.
+
+## 34. The planted layout fault went uncaught by LVS in one CI run (gm3_core.toml)
+
+- Symptom: `signoff run signoff/gm3_core.toml`: the fault
+  layout_unit_wrong_bit_lvs was not caught ('no item of lvs went from pass
+  to fail'); its build log holds klayout's 'FileNotFoundError:
+  /tmp/via_stack_code_pre.py' from the kit's PCell library, and make
+  returned 0, so LVS ran on the copy's unpatched GDS and passed. In the run
+  before, both layout faults were caught.
+- Cause: the two layout faults (LVS and f0_step) build their copies'
+  layouts at the same time, and the kit's PCell library writes and removes
+  scratch files under /tmp by fixed names (the kit's own advice: IHP's
+  PCells one at a time). make layout did not check that klayout wrote a
+  GDS.
+- Fix: make layout takes a lock under /tmp around klayout, removes the old
+  GDS first and fails on a klayout error or a missing GDS. Two patched
+  copies built at once then both wrote their GDS, and LVS on one of them
+  failed as it must (44 NMOS in the layout against 42).
+- Bench: make layout (two copies at once), signoff run signoff/gm3_core.toml
+  --only lvs on a patched copy.
