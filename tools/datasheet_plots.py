@@ -47,7 +47,8 @@ def figures(folder):
 def values_table(spec, path):
     """Every row's figure at every place (corner, or corner and sample) from
     signoff's values.csv of the run, as a markdown table, one row a line;
-    the worst over samples where a row has them."""
+    where a row has several values at a corner (mismatch samples, or a
+    bench's several figures) their range and count.""" 
     import csv
     src = os.path.join(spec, "values.csv")
     try:
@@ -58,7 +59,7 @@ def values_table(spec, path):
         raise wm.MeasureError(f"{src}: not signoff's values.csv")
     table, units, views = {}, {}, {}
     for r in rows:
-        corner = r["where"].split("_sample_")[0]
+        corner = r["where"].split(" sample ")[0].split("_sample_")[0]
         try:
             v = float(r["value"])
         except ValueError as e:
@@ -79,7 +80,7 @@ def values_table(spec, path):
             elif len(v) == 1:
                 cells.append(f"{v[0]:.4g}")
             else:
-                cells.append(f"{min(v):.4g} to {max(v):.4g} ({len(v)} samples)")
+                cells.append(f"{min(v):.4g} to {max(v):.4g} ({len(v)} values)")
         lines.append(f"| {name} | {units[name]} | {', '.join(sorted(views[name]))} | " + " | ".join(cells) + " |")
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
