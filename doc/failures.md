@@ -483,6 +483,8 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: make layout takes a lock under /tmp around klayout, removes the old
   GDS first and fails on a klayout error or a missing GDS. Two patched
   copies built at once then both wrote their GDS, and LVS on one of them
-  failed as it must (44 NMOS in the layout against 42).
+  failed as it must (44 NMOS in the layout against 42); in `signoff run
+  signoff/gm3_core.toml --only lvs,spec,faults`, with both layout faults
+  built at once, the LVS fault's run failed LVS the same way.
 - Bench: make layout (two copies at once), signoff run signoff/gm3_core.toml
   --only lvs on a patched copy.
