@@ -53,8 +53,8 @@ drawn core (30 seeds each), rail phase margin 71 to 84 degrees, start-up
 within 4.9 us, and three of the four planted faults caught with the
 layout fault caught by f0_step (its LVS entry went uncaught through a build
 race between the two layout faults, mended after the run: doc/failures.md,
-entry 34; the mended build was checked on two copies at once, and LVS on a
-patched copy failed as it must). Open: the drawn core is
+entry 34; then `signoff run signoff/gm3_core.toml --only lvs,spec,faults`
+caught both layout faults). Open: the drawn core is
 not yet the view of the gm3_core cell in the whole-circuit configuration
 (signoff/pending); trimmed f0 at fast_hot is +2.38% against the plan's 2%
 aim and up to +3.80% in the mismatch seeds run (doc/datasheet.md,

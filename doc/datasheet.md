@@ -167,8 +167,8 @@ filter (model_f0), an inverted decision in trim_sar (logic_bench), each
 caught; one unit of the drawn core on the wrong bit, caught by f0_step on
 the extracted core (largest step 8.22%, smallest -4.14% at typ without
 mismatch, on a patched copy) but not by LVS in that run, whose build raced
-the other fault's (doc/failures.md, entry 34; mended after the run, and LVS
-on a patched copy then failed as it must).
+the other fault's (doc/failures.md, entry 34; mended after the run, and a rerun of
+the configuration's lvs, spec and faults then caught both layout faults).
 
 ### 5.3 Model against transistors (model bench; CI run)
 
@@ -298,7 +298,9 @@ open:
 
 - The drawn core's LVS fault went uncaught in that run through a build race
   between the two layout faults (doc/failures.md, entry 34); make layout is
-  mended, and the whole signoff/gm3_core.toml has not been run again since.
+  mended, and `signoff run signoff/gm3_core.toml --only lvs,spec,faults`
+  then passed lvs and spec and caught both layout faults (lock, DRC and pex
+  were left out of that run; .ci/run was not run again).
 
 - signoff/pending: the drawn gm3 core is not yet the view of the gm3_core
   cell in signoff/wigtrim.toml (so the whole-circuit tester and the
