@@ -37,6 +37,7 @@ import time
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import wigbench as wb  # noqa: E402
 import wigmeas as wm  # noqa: E402
 import wigmodel as wmo  # noqa: E402
 
@@ -49,30 +50,11 @@ F_BLOCK = 500e3         # frequency of the block admittances
 AC_DEC, AC_F1, AC_F2 = 200, 150e3, 2e6
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"model: ${name} is not set (run it through signoff)")
-    return v
+RUN = wb.Run("model")
+WORK, HEADER, NETLIST, VDD = RUN.work, RUN.header, RUN.netlist, RUN.vdd
+fig = wb.fig
 
 
-WORK = env("SIGNOFF_DIR")
-HEADER = env("SIGNOFF_HEADER")
-NETLIST = env("SIGNOFF_NETLIST")
-VDD = float(env("SIGNOFF_VDD"))
-PDK_ROOT = env("PDK_ROOT")
-
-
-def fig(name, value):
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
-
-
-def spiceinit():
-    osdi = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
-    lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    with open(os.path.join(WORK, ".spiceinit"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
 
 
 def start_deck(name, text):
@@ -422,7 +404,7 @@ def cpu_total():
 
 def main():
     t0 = time.time()
-    spiceinit()
+    RUN.spiceinit()
     got = run_decks(("model_blocks", blocks_deck()), ("model_top", top_deck()))
     blk, top = got["model_blocks"], got["model_top"]
     params = {}

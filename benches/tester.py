@@ -29,6 +29,7 @@ import time
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import wigbench as wb  # noqa: E402
 import wigmeas as wm  # noqa: E402
 
 FREF = 500e3          # trim reference, Hz
@@ -75,22 +76,10 @@ FAST = dict(
 SET = REF if "--ref" in sys.argv[1:] else FAST
 
 
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        sys.exit(f"tester: ${name} is not set (run it through signoff)")
-    return v
+RUN = wb.Run("tester")
+WORK, HEADER, NETLIST, VDD = RUN.work, RUN.header, RUN.netlist, RUN.vdd
+fig = wb.fig
 
-
-WORK = env("SIGNOFF_DIR")
-HEADER = env("SIGNOFF_HEADER")
-NETLIST = env("SIGNOFF_NETLIST")
-VDD = float(env("SIGNOFF_VDD"))
-PDK_ROOT = env("PDK_ROOT")
-
-
-def fig(name, value):
-    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def logic_counts():
@@ -107,13 +96,6 @@ def logic_counts():
         got["NS"] = SET["ns"]
     return got["NS"], got["NV"]
 
-
-def spiceinit():
-    osdi = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", "set norefvalue"]
-    lines += [f"osdi {osdi}/{m}.osdi" for m in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    with open(os.path.join(WORK, ".spiceinit"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
 
 
 def run_deck(name, text, may_stall=False):
@@ -314,7 +296,7 @@ def read_ac(n):
 
 def main():
     t0 = time.time()
-    spiceinit()
+    RUN.spiceinit()
     ns, nv = logic_counts()
     vvp = os.path.join(WORK, "trim_sar.vvp")
     r = subprocess.run(["iverilog", "-g2012", f"-Ptrim_sar_cosim.NS={ns}", "-o", vvp,
