@@ -488,3 +488,26 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   built at once, the LVS fault's run failed LVS the same way.
 - Bench: make layout (two copies at once), signoff run signoff/gm3_core.toml
   --only lvs on a patched copy.
+
+## 35. The merged extraction missed f0_step's 30 seeds in the whole-circuit configuration (f0_step)
+
+- Symptom: with the layout key on signoff/wigtrim.toml's gm3_core cell and
+  the merged extraction (`make extract`: each bit's exact parallel units as
+  one instance with m = units), `signoff sim signoff/wigtrim.toml f0_step
+  --corner typ --samples 30` missed both rows: max_step_pct 2.25 to 3.03
+  (3.034 at sample 19), min_step_pct -0.125 to 0.626 (-0.125 at sample 26),
+  both at the 63 -> 64 step. Without mismatch the merged netlist gives the
+  unmerged one's figures (f0 508.17 kHz at code 72, steps 2.286 and
+  0.620%), and signoff's LVS matched it.
+- Cause: entry 6. One instance a bit is one width draw a bit, unscaled by
+  m, so the MSB carries a W0.15 device's whole width error against the 63
+  units below it. The schematic has the same form and passes at typ only
+  narrowly (the same command on the schematic: 2.25 to 2.80, and 0.007 to
+  0.625); Magic's unmerged extraction, one draw a unit, gives 2.308 to 2.385
+  and 0.638 to 0.665 over 30 seeds (signoff/gm3_core.toml).
+- Fix: none yet. The layout key stays off wigtrim.toml's gm3_core cell
+  (signoff/pending, gm3_core-layout-in-top). The unmerged extraction in the
+  whole circuit is faithful but about four times dearer (filter_ac at typ:
+  246 CPU-s against 61 merged and 55 schematic, same f0 and Q as merged).
+- Bench: f0_step (signoff sim at typ, 30 seeds, merged extraction and
+  schematic); filter_ac and node_cap at typ on the three views.

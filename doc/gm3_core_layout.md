@@ -83,3 +83,25 @@ passed lock, DRC, LVS, pex and spec, and caught the fault by LVS; the f0_step
 fault entry stopped at signoff's 60-minute limit for a fault's run (30 seeds
 on one core at about 220 s each), so `patience = 3` is now set in
 signoff/gm3_core.toml; that setting has not been run yet.
+
+## Merged extraction for the whole circuit (not yet in use)
+
+`make extract` runs `signoff extract signoff/gm3_core.toml gm3_core` and
+tools/merge_extracted.py, which writes build/extracted/gm3_core_merged.spice:
+Magic's 1,290 MOS become 76 instances, because each bit's switch, stack and
+PMOS source nodes are one net a side in the drawing, so a bit's units are
+exact parallels (70 instances of m = 1 to 64, and six of dummies); the 555
+wire capacitors (3,555 fF) and the MIM and rppd devices are kept. With it as
+wigtrim.toml's gm3_core cell (layout, parasitics "c", extracted), at typ,
+signoff's LVS matched it, and: f0_step without mismatch gave Magic's
+unmerged figures (508.17 kHz at code 72, steps 2.286 and 0.620%; schematic
+511.86 kHz, 2.285, 0.623), 10.3-10.6 CPU-s of ngspice a seed against
+9.6-9.9 on the schematic and 65-68 unmerged; filter_ac gave f0 501.84 kHz
+at code 72 (schematic 508.26), code 71.95 for 500 kHz (70.94), Q 2.821
+(2.800) in 61 CPU-s (schematic 55, unmerged 246 with the same figures);
+node_cap gave C1 24.697 pF and C2 24.582 pF (schematic 24.255 and 24.305;
+Magic gives each V1 net 0.48 pF of wiring inside the core). The
+top's netlist (node_cap's, the tester's cells) holds 670 MOS instances
+against 664 (1,884 unmerged). The tester was not run. Over 30 seeds at typ
+f0_step missed both rows on the merged netlist (doc/failures.md, entry 35),
+so the layout key is not on wigtrim.toml (signoff/pending).
