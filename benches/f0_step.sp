@@ -5,7 +5,9 @@ f0_step: gm3 integrator unity-gain frequency at every f0 code 40..127
 * on one node held at the trip point by a second cm_ctrl, as V1 holds them.
 * One ngspice run a sample: the code sources are altered in a .control loop
 * (no reset, so the sample's mismatch is kept), AC at each code, f0 where
-* |v(outp,outn) / v(inp,inn)| = 1, then code 72 again at the end.
+* |v(outp,outn) / v(inp,inn)| = 1, then code 72 again at the end. The AC
+* points are those of 'ac dec 100 150k 1.5Meg'; after the first code only
+* five of them around the crossing are run (see the loop).
 * Prints (schematic): max_step_pct, min_step_pct (step k = 100 (f0(k) /
 * f0(k-1) - 1) over k = 41..127), f0_40_khz, f0_127_khz, f0_72_first_khz,
 * f0_72_last_khz, and f0_ratio_127_40 = f0(127) / f0(40) (127/40 = 3.175 if
@@ -115,12 +117,26 @@ XW2N v2n 0 cparasitic c=50f
 + v(xrail.x0.a)=0.569 v(xrail.x0.b)=0.570 v(xrail.x0.n1)=0.275
 + v(xrail.x0.n2)=0.276 v(xrail.x0.t)=0.232 v(xrail.x0.nb)=0.183
 
+* KLU in place of Sparse 1.3: with Sparse, ordering the matrix again at
+* every code's op took about 11 of the 49 CPU-s of a seed on the extracted
+* core at typ (nominal, ngspice rusage); with KLU, 0.3 s. Every code's f0
+* moved by at most 0.0005% against Sparse's, each op converging within its
+* tolerance on another path (typ nominal and samples 1-2, slow_cold nominal,
+* both views; the planted layout fault at typ). At slow_cold, where every
+* code's op falls back to gmin stepping with either solver, KLU warned of a
+* singular matrix inside 3 (schematic) and 5 (extracted) of the 89 ops,
+* Sparse inside 1 and 0; every op then converged, with the same figures.
+.options klu
+
 .control
 set num_threads=1
-op
-let vd = v(vdd)
+* only what the figures need: no node vectors of the AC points kept
+save v2p v2n inp inn
+* The code lines' level: VDD's own value, read from the source (no op needed)
+let vd = @vdd[dc]
 set vdl = "$&vd"
 set fprev = "0"
+set fwin = "0"
 set smax = "-1e9"
 set smin = "1e9"
 set f72a = "0"
@@ -136,8 +152,75 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
     alter vcb$&k dc = $&lvb
     let k = k + 1
   end
-  ac dec 100 150k 1.5Meg
-  let h = mag(v(v2p,v2n)/v(inp,inn))
+* The frequency grid is the full sweep's, 'ac dec 100 150k 1.5Meg': point n
+* at 150 kHz * 10^(n/100), n = 0..100, and f0 is interpolated between the
+* two grid points around |H| = 1, so only those two points set it. The
+* first code takes the full sweep; each later one sweeps five points of the
+* same grid, n0-1..n0+3, where grid point n0 is the last at or below the
+* f0 just measured (or code 72's first f0 for code 72 again). The crossing
+* must lie past the window's second point: ngspice's 'meas ... when' takes
+* its starting side at a sweep's second point, and for a crossing between
+* the first two it gave f0 0.07% off the full sweep's (planted layout fault,
+* codes 88, 104 and 120). So the window holds any step from 0 to +4.7% (the
+* steps are 0.6-2.4%). |H| falls at every grid step of every code (checked
+* on the full sweeps at typ: schematic sample 1, extracted nominal), so a
+* window that starts above 1 and ends below 1 holds the full sweep's first
+* falling crossing. Otherwise (or if the window is short of its five
+* points) the code takes the full sweep.
+  set full = "1"
+  if $fwin > 0
+    let n0 = floor(100*log10($fwin*1e3/150e3))
+    let na = n0 - 1
+    let nb = n0 + 3
+    if na < 0
+      let na = 0
+    end
+    if nb > 100
+      let nb = 100
+    end
+    let nw = nb - na + 1
+* the start as text, kHz with seven decimals ('$&' alone prints six digits,
+* and the start must be the grid's own point; '$dot' and '$kk' end names)
+    let gk = 150*10^(na/100)
+    let gi = floor(gk)
+    let gr = gk - gi
+    set dot = "."
+    set kk = "k"
+    set fs = "$&gi$dot"
+    let j = 0
+    while j < 7
+      let gr = 10*gr
+      let dg = floor(gr)
+      let gr = gr - dg
+      set fs = "$fs$&dg"
+      let j = j + 1
+    end
+    set fs = "$fs$kk"
+* the stop half a grid step past point nb
+    let fe = 150e3*10^((nb + 0.5)/100)
+    set fe = "$&fe"
+    set nw = "$&nw"
+    ac dec 100 $fs $fe
+    let h = mag(v(v2p,v2n)/v(inp,inn))
+    let nh = length(h)
+    if nh = $nw
+      if h[0] > 1
+        if h[1] > 1
+          if h[nh - 1] < 1
+            set full = "0"
+          end
+        end
+      end
+    end
+    if $full = 1
+      echo "f0_step: code $code: crossing not between the second and last points of the narrow sweep, full sweep"
+      destroy all
+    end
+  end
+  if $full = 1
+    ac dec 100 150k 1.5Meg
+    let h = mag(v(v2p,v2n)/v(inp,inn))
+  end
   meas ac fu when h=1 fall=1
   let fk = fu/1e3
   if $fprev > 0
@@ -152,6 +235,7 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
     end
   end
   set fprev = "$&fk"
+  set fwin = "$&fk"
   echo "f0_at_code $code $&fk"
   if $code = 40
     echo "f0_40_khz = $&fk"
@@ -168,6 +252,7 @@ foreach code 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 6
     let rt = fk/$f40
     echo "f0_ratio_127_40 = $&rt"
     set fprev = "0"
+    set fwin = "$f72a"
   end
   destroy all
 end
