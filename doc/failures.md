@@ -511,3 +511,21 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   246 CPU-s against 61 merged and 55 schematic, same f0 and Q as merged).
 - Bench: f0_step (signoff sim at typ, 30 seeds, merged extraction and
   schematic); filter_ac and node_cap at typ on the three views.
+
+## N. f0_step's narrow AC sweep read f0 0.07% off the full sweep's (f0_step)
+
+- Symptom: with five AC points a code on the full sweep's grid, f0 under the
+  planted layout fault (tests/faults/layout_unit_wrong_bit.patch, extracted,
+  typ, no mismatch) came out 0.07% lower than the full sweep's at codes 88,
+  104 and 120 (602.112 against 602.519 kHz at 88), with the same h at the
+  same two grid points; every other code and every unfaulted run agreed.
+- Cause: at those codes the fault gives a -2.7% step, so |H| = 1 fell
+  between the window's first two points, and ngspice's 'meas ... when'
+  takes its starting side at a sweep's second point; it mis-measures a
+  crossing in the first interval (the same on a one-RC deck).
+- Fix: the window is used only if |H| > 1 at its first two points and < 1
+  at its last; otherwise the code takes the full sweep (six codes under the
+  fault, none unfaulted). Every code's f0 then within 0.0005% of the old
+  deck's, the fault run included.
+- Bench: f0_step (`signoff sim signoff/gm3_core.toml f0_step --corner typ
+  --samples 0` on a copy with the fault patch and `make layout`).
