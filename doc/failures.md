@@ -444,7 +444,9 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   slow_cold (schematic, no mismatch) the old and the new deck both fall
   back to gmin stepping at every code (about 32 CPU-s each, same figures).
   KLU on top gave 55-59 s a seed extracted at typ with the same figures,
-  but warned of singular matrices at slow_cold, so it is not used.
+  but warned of singular matrices at slow_cold, so it was left out then;
+  it is used since entry 36 (the warnings at slow_cold stand, inside ops
+  that then converged with the same figures; the deck says so).
 - Bench: f0_step (`signoff sim signoff/gm3_core.toml f0_step --corner typ
   --samples 0` and `--samples 2`; the same on signoff/wigtrim.toml).
 
@@ -512,7 +514,7 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Bench: f0_step (signoff sim at typ, 30 seeds, merged extraction and
   schematic); filter_ac and node_cap at typ on the three views.
 
-## N. f0_step's narrow AC sweep read f0 0.07% off the full sweep's (f0_step)
+## 36. f0_step's narrow AC sweep read f0 0.07% off the full sweep's (f0_step)
 
 - Symptom: with five AC points a code on the full sweep's grid, f0 under the
   planted layout fault (tests/faults/layout_unit_wrong_bit.patch, extracted,

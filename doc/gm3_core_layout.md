@@ -96,7 +96,8 @@ wigtrim.toml's gm3_core cell (layout, parasitics "c", extracted), at typ,
 signoff's LVS matched it, and: f0_step without mismatch gave Magic's
 unmerged figures (508.17 kHz at code 72, steps 2.286 and 0.620%; schematic
 511.86 kHz, 2.285, 0.623), 10.3-10.6 CPU-s of ngspice a seed against
-9.6-9.9 on the schematic and 65-68 unmerged; filter_ac gave f0 501.84 kHz
+9.6-9.9 on the schematic and 65-68 unmerged (all with the deck before
+entry 36 of doc/failures.md; 36-42 unmerged since); filter_ac gave f0 501.84 kHz
 at code 72 (schematic 508.26), code 71.95 for 500 kHz (70.94), Q 2.821
 (2.800) in 61 CPU-s (schematic 55, unmerged 246 with the same figures);
 node_cap gave C1 24.697 pF and C2 24.582 pF (schematic 24.255 and 24.305;
