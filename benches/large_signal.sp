@@ -37,7 +37,9 @@ large_signal: where the trim locks against where f0 is, at the corner's trimmed 
 * shift of the lock frequency that it implies, as a term of the tester's
 * figure), and at typ only with 1 ns (step1_dtheta_mrad, step1_dphi_mrad).
 * Integration: backward Euler (gear, maxord = 1) as the tester's trim deck,
-* max step TSTEP; reltol 1e-4; rshunt 1e12 (as the tester).
+* max step 2 ns; reltol 1e-4 and rshunt 1e12, the tester's reference and
+* fallback settings (its fast trim settings, reltol 1e-3 and rshunt 1e10, are
+* not used here: the step check changes the step only).
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/wigtrim.spice
 
@@ -100,9 +102,11 @@ Vq5 q5 0 {vdd}
 
 .control
 * ---- the corner, and the code its tester trim settled on ----------------
-* (tester, schematic, first cut: typ 75, slow 85, fast 67, slow_cold 66,
-* fast_hot 91). slow and fast_hot share 70 C and 1.14 V: VDDT splits them
-* (about 0.90 V at ss, 0.65 V at ff).
+* (bench tester, CI run at commit 3613d3c, schematic, no mismatch, the
+* circuit after the Q fix of doc/failures.md entries 16-18: typ 75, slow 90,
+* fast 63, slow_cold 63, fast_hot 93; its Q codes 32, 37, 27, 30, 34, which
+* this deck recomputes as qcode_trim). slow and fast_hot share 70 C and
+* 1.14 V: VDDT at code 64 splits them (about 0.90 V at ss, 0.65 V at ff).
 op
 let tc = v(tnode)
 let vs = v(vdd)
@@ -110,22 +114,21 @@ let vt = v(xtop.vddt)
 let vcm0 = v(vcm)
 let v1cm0 = (v(xtop.v1p) + v(xtop.v1n))/2
 let code = 0
+set typ_s = "0"
 if abs(tc - 27) < 1
   let code = 75
+  set typ_s = "1"
 end
 if abs(tc - 70) < 1
   if vt > 0.78
-    let code = 85
+    let code = 90
   else
-    let code = 91
+    let code = 93
   end
 end
 if abs(tc + 10) < 1
-  if vs > 1.2
-    let code = 67
-  else
-    let code = 66
-  end
+  * fast (1.26 V) and slow_cold (1.14 V) both settled on 63
+  let code = 63
 end
 if code = 0
   echo "large_signal: this corner is not one of the five with a tester code"
@@ -282,7 +285,7 @@ foreach run 0 1 2 3
   if $run = 3
     set fs = "$f_0"
     set tm = "1e-9"
-    if $code_s <> 75
+    if $typ_s = 0
       * the 1 ns check runs once, at typ
       continue
     end
@@ -403,7 +406,7 @@ echo "ls_fz_khz = $&lsfzk"
 echo "trim_f_khz = $&ftrimk"
 echo "step20_dtheta_mrad = $&dth20"
 echo "step20_dphi_mrad = $&dph20"
-if $code_s = 75
+if $typ_s = 1
   let dthchk = ($th_3 - h0)*1e3
   let dphchk = ($phi_3 - p0)*1e3
   echo "step1_dtheta_mrad = $&dthchk"

@@ -488,3 +488,21 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   built at once, the LVS fault's run failed LVS the same way.
 - Bench: make layout (two copies at once), signoff run signoff/gm3_core.toml
   --only lvs on a patched copy.
+
+## 35. Trimmed f0 +2.38% at fast_hot after the Q fix: still the filter's large-signal f0 (filter, not fixed)
+
+- Symptom: the tester (CI run at 3613d3c, schematic) reads +2.38% at
+  fast_hot (code 93), over the 2% aim of design review W1; the other
+  corners read -1.07 to +1.33%.
+- Cause: at the trim's swing (V1 152 mV, code 93, VDDT 0.65 V) V1's zero
+  crossing is in phase with the pins 3.50% below the small-signal phase
+  zero, of a +2.89% systematic error. Hand copies at fast_hot: B on an
+  ideal copy of V1 leaves +3.34%, the comparators on an ideal rail +3.12%,
+  so about 3.0% is the filter's own; it falls with V1's swing (+1.22% at
+  65 mV). Which part of the filter is not separated (entry 23).
+- Fix proposed, not applied: gm1 on a code bus of its own at 3/8 of the
+  code during the search, code_a after DONE; copies with gm1 at 3/8 give a
+  systematic error of +1.33% at fast_hot (1.87% at the edge of its rounding
+  window) and keep the other corners within 2% (doc/trim_budget.md).
+- Bench: make large-signal (five corners) and its hand copies at fast_hot,
+  fast, slow_cold, slow and typ (schematic).

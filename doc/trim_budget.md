@@ -1,28 +1,46 @@
 # Trim error budget of the on-chip f0 trim
 
-All runs below are of the first cut's circuit (before the Q fix of
-doc/failures.md entries 16-18, with V2's whole dummy comparator and
-buffer, NS = 7); the tester after the Q fix is in the README.
+The trimmed f0 error of the tester split into signed terms per corner, for
+today's circuit: the one after the Q fix (doc/failures.md, entries 16-18:
+gm2_bit, cm_ctrl with an eighth of the gate area, the larger MIM share) and
+with the whole comparator and buffer on V2 (entry 28). Positive: f0 above
+500 kHz.
 
-The trimmed f0 error of the tester (bench tester, schematic, first cut, no
-mismatch) split into signed terms from block runs at each corner's trimmed
-code, QCODE 32 and the 60 mV reference. Positive: f0 above 500 kHz. Every
-figure below comes from one of these commands (schematic view, ngspice 45,
-the corner's models, one sample with no mismatch); their printed figures are
-recorded, with the commands, in doc/results/:
+The figure to explain is the tester's (bench tester, CI run at commit
+3613d3c, schematic, no mismatch; doc/results/signoff_values.md), signed from
+its f0_err_signed_pct:
 
-| command | bench | records |
-|---|---|---|
-| `make large-signal` | benches/large_signal.sp: the whole analog top (rail, filter, comparators A and B, buffer and the V2 dummies, phase flip-flop, code drivers) at the tester's code, the reference at two frequencies near f0, AC at the same operating point, the tester's Q step | doc/results/large_signal.txt |
-| `make gm-swing` | benches/gm_swing.sp: one unit's gm and gate capacitance against swing | doc/results/gm_swing.txt |
-| `make comp-delay` | benches/comp_delay.sp: comparator rising delay at A's input (60 mV at VCM) and at B's (180, 240 mV; common mode 0, 6, 11 mV under VCM) | doc/results/comp_delay.txt |
-| `make nqs` | benches/nqs.sp: unit phase at rfmode 0 and 1, the NQS lag alone, the gm3 integrator's phase, the lowest stable Q code at codes 40 and 127 | doc/results/nqs.txt |
-| `make settling` | benches/settling.sp: V1's phase after the trim's code steps | doc/results/settling.txt |
+| | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| tester's code | 75 | 90 | 63 | 63 | 93 |
+| tester's Q code | 32 | 37 | 27 | 30 | 34 |
+| tester's f0 error, % | +0.22 | -1.07 | +1.33 | -0.57 | +2.38 |
 
-The tester's codes (typ 75, slow 85, fast 67, slow_cold 66, fast_hot 91) are
-the first cut's tester results; the decks select them by the corner's
-temperature and supply (VDDT splits slow from fast_hot, both 70 C and
-1.14 V).
+The aim (design review W1) is a trimmed error of at most 2% at every corner
+(the specification's row is 4%, its stretch row 3%); fast_hot misses it.
+
+Every figure of the budget below comes from one command, `make
+large-signal` (benches/large_signal.sp, doc/results/large_signal.txt),
+schematic, ngspice 45, the corner's models, one sample with no mismatch, run
+at commit c97dc17 (spice/ as at 3613d3c). The record's five corners were
+run two at a time by `signoff sim signoff/wigtrim.toml large_signal
+--corner C --out build/ls_C` and assembled in the layout of the make target
+(the file's first line says so); 517-778 CPU-s a corner (typ, with its 1 ns
+check, the most). The other records named here (gm-swing, comp-delay, nqs,
+settling) are of the first cut's circuit and were not run again:
+
+| command | bench | records | circuit of the record |
+|---|---|---|---|
+| `make large-signal` | benches/large_signal.sp: the whole analog top (rail, filter, comparators A and B, buffer and the V2 dummies, phase flip-flop, code drivers) at the tester's code, the reference at two frequencies near f0, AC at the same operating point, the tester's Q step | doc/results/large_signal.txt | today's (c97dc17) |
+| `make gm-swing` | benches/gm_swing.sp: one unit's gm and gate capacitance against swing | doc/results/gm_swing.txt | first cut (1120b2b) |
+| `make comp-delay` | benches/comp_delay.sp: comparator rising delay at A's input (60 mV at VCM) and at B's (180, 240 mV; common mode 0, 6, 11 mV under VCM) | doc/results/comp_delay.txt | first cut (1120b2b) |
+| `make nqs` | benches/nqs.sp: unit phase at rfmode 0 and 1, the NQS lag alone, the gm3 integrator's phase, the lowest stable Q code at codes 40 and 127 | doc/results/nqs.txt | first cut (21ae2bf) |
+| `make settling` | benches/settling.sp: V1's phase after the trim's code steps | doc/results/settling.txt | first cut (1120b2b) |
+
+The deck selects the tester's code by the corner's temperature and supply
+(VDDT at the first operating point splits slow from fast_hot, both 70 C and
+1.14 V: 0.90 against 0.65 V); it computes the Q code itself by the tester's
+two-point step, and gets the tester's Q code at all five corners.
 
 ## How the trim decides, and the terms
 
@@ -41,201 +59,233 @@ with each ratio a term (all at the tester's code, QCODE 32 unless stated):
 |---|---|---|---|
 | (b1) peak | out_f0 / ac_fz - 1 | peak of OUT/IN against the frequency where V1 is in phase with the pins (small signal); the rppd lead and the losses part them | large_signal, AC |
 | (b2) large signal | ac_fz / zc_fz - 1 | where V1's rising zero crossing is in phase with the pins' at 60 mV (transient), against small signal | large_signal, transient |
-| (a) comparators | zc_fz / trim_f - 1 | rising delay of B (V1: about 145-175 mV, common mode a few mV under VCM) against A (60 mV at VCM), flip-flop included | large_signal, transient (in situ delays printed) |
+| (a) comparators | zc_fz / trim_f - 1 | rising delay of B (on V1, about 150-190 mV) against A (60 mV at VCM), flip-flop included | large_signal, transient (in-situ delays printed) |
 | (d) landing | trim_f / 500 kHz - 1 | where the chosen code's decision lies; within half a code step if the terms above explain the code | large_signal |
-| (e1) Q step | f0(qcode) / f0(32) - 1 | the tester reads f0 after the Q step, at qcode, not at 32 | large_signal, AC |
-| (e2) tester step | (not in the product) | the tester's trim transient runs backward Euler with a 20 ns step limit; the same decision at 20 ns against 2 ns | large_signal, transient |
-| (c) NQS | (not in the tester's figure) | the channel's non-quasi-static lag; the tester runs rfmode 0 | nqs |
+| (e1) Q step | f0(qcode) / f0(32) - 1 | the tester reads f0 after the Q step, at its Q code, not at 32 | large_signal, AC |
+| (e2) tester step | (not in the product) | the tester's trim transient runs backward Euler with a 20 ns step limit; the same decision at 20 ns against 2 ns moves the landing | large_signal, transient |
+| (c) NQS | (not in the tester's figure) | the channel's non-quasi-static lag; the tester runs rfmode 0 | nqs (first cut) |
 
 The split of (b2) and (a) by zero crossings is the physical one: (a) is then
 the in-situ delay difference of the two comparators, (b2) what an ideal
 comparator pair would see. large_signal also prints the split by V1's
 fundamental (t_ls_pct, t_cmp_pct): V1's rising zero crossing and its
-fundamental differ by up to 30 mrad at 60 mV (even-order distortion), which
+fundamental differ by 20 to 29 mrad at 60 mV (even-order distortion), which
 moves part of the total between the two terms; the sum is the same.
 
 ## The budget, per corner
 
 All figures from `make large-signal` (doc/results/large_signal.txt),
-schematic, one run a corner; signed, + = f0 high.
+schematic, one run a corner, today's circuit; signed, + = f0 high.
 
 | | typ | slow | fast | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| tester's code | 75 | 85 | 67 | 66 | 91 |
-| V1 amplitude at 60 mV, mV differential peak | 168 | 175 | 153 | 167 | 144 |
-| V1 common mode against VCM: DC / 60 mV transient, mV | -6.8 / -3.0 | -9.1 / -5.0 | -4.8 / -1.7 | -6.7 / -2.8 | -7.3 / -3.6 |
-| rising delay in situ: A / B, ns | 45.4 / 28.6 | 39.8 / 32.9 | 48.4 / 26.0 | 67.5 / 25.0 | 32.7 / 34.3 |
-| phase-slope Q (AC at ac_fz) | 2.87 | 2.92 | 2.70 | 2.92 | 2.75 |
-| (b1) peak of OUT/IN against V1's phase zero, % | +0.23 | +0.09 | +0.46 | +0.30 | +0.38 |
-| (b2) large signal, 60 mV against AC (zero crossings), % | +0.00 | +0.13 | +0.30 | -0.44 | +3.84 |
-| (a) comparators A, B and flip-flop, in situ, % | -0.82 | -0.37 | -1.20 | -1.69 | -0.05 |
-| (d) landing: the code's decision against 500 kHz, % | +0.56 | +0.48 | -0.09 | +0.67 | -0.13 |
-| (e1) Q step: f0 at the tester's Q code against QCODE 32, % | -0.22 | -0.54 | +0.23 | -0.22 | -0.12 |
-| sum of (b1) to (e1), % | -0.26 | -0.19 | -0.29 | -1.38 | +3.92 |
-| product (this deck's f0 at the tester's code and Q code), % | -0.26 | -0.20 | -0.30 | -1.39 | +3.92 |
-| tester's f0_err_pct (magnitude) | 0.26 | 0.20 | 0.30 | 1.39 | 3.92 |
-| systematic part, (b1)+(b2)+(a)+(e1), % | -0.82 | -0.68 | -0.20 | -2.05 | +4.05 |
-| half a code step at the code, % | 0.67 | 0.59 | 0.75 | 0.76 | 0.55 |
-| (e2) the tester's 20 ns step against 2 ns, % (not in the sum) | +0.08 | +0.07 | +0.03 | +0.13 | -0.19 |
-| split by V1's fundamental instead: (b2) / (a), % | -0.49 / -0.34 | -0.39 / +0.16 | -0.12 / -0.79 | -0.98 / -1.16 | +3.27 / +0.51 |
+| tester's code / Q code (this deck's Q step gives the same) | 75 / 32 | 90 / 37 | 63 / 27 | 63 / 30 | 93 / 34 |
+| VDDT, V | 0.812 | 0.904 | 0.708 | 0.958 | 0.650 |
+| V1 amplitude at 60 mV, mV differential peak | 169 | 187 | 147 | 158 | 152 |
+| V1 common mode against VCM: DC / 60 mV transient, mV | +0.1 / +4.9 | -0.4 / +5.4 | +0.5 / +4.2 | -0.4 / +4.0 | +0.6 / +5.2 |
+| rising delay in situ: A / B, ns | 38.5 / 22.8 | 35.4 / 25.1 | 41.7 / 21.6 | 54.6 / 21.2 | 32.0 / 25.6 |
+| phase-slope Q (AC at ac_fz) | 2.97 | 3.27 | 2.60 | 2.76 | 3.06 |
+| (b1) peak of OUT/IN against V1's phase zero, % | +0.31 | +0.05 | +0.67 | +0.48 | +0.26 |
+| (b2) large signal, 60 mV against AC (zero crossings), % | +0.74 | +0.74 | +0.98 | +0.61 | **+3.50** |
+| (a) comparators A, B and flip-flop, in situ, % | -0.87 | -0.56 | -1.26 | -1.60 | -0.51 |
+| (e1) Q step: f0 at the tester's Q code against QCODE 32, % | +0.00 | -0.83 | +1.00 | +0.42 | -0.33 |
+| systematic part, (b1)+(b2)+(a)+(e1), % | +0.18 | -0.60 | +1.40 | -0.08 | +2.92 |
+| (d) landing: the code's decision against 500 kHz, % | +0.05 | -0.47 | -0.06 | -0.43 | -0.49 |
+| sum of (b1) to (e1), % | +0.22 | -1.07 | +1.34 | -0.52 | +2.42 |
+| product (this deck's f0 at the tester's code and Q code), % | +0.22 | -1.07 | +1.33 | -0.53 | +2.39 |
+| tester's f0 error (CI run at 3613d3c), % | +0.22 | -1.07 | +1.33 | -0.57 | +2.38 |
+| sum less the tester's figure, % | +0.00 | +0.00 | +0.01 | +0.05 | +0.04 |
+| half a code step at the code, % | 0.67 | 0.56 | 0.79 | 0.79 | 0.54 |
+| (e2) the tester's 20 ns step against 2 ns, as a term, % | +0.01 | -0.00 | -0.01 | +0.03 | -0.21 |
+| landing as the tester's 20 ns trim decides it, (d) - (e2), % | +0.04 | -0.46 | -0.05 | -0.46 | -0.29 |
+| split by V1's fundamental instead: (b2) / (a), % | +0.27 / -0.41 | +0.30 / -0.11 | +0.55 / -0.83 | +0.04 / -1.04 | +3.03 / -0.05 |
 
-How well it explains the tester. The product of the terms is this deck's f0
-at the tester's code and Q code, so it equals the tester's figure by
-construction when both simulate the same circuit; it does, within 0.01%, at
-all five corners, and it gives the signs the tester's record left out (typ
--0.26%, slow -0.20%, fast -0.30%: all low). What the budget has to show is
+How well it explains the tester. The product of the terms is this deck's
+f0 at the tester's code and Q code; it equals the tester's figure within
+0.04% at every corner (both simulate the same circuit at the same code; the
+deck's AC has 283 Hz points and a parabola through the peak, the tester's
+400 points a decade), and the signed sum of the terms within 0.05%, inside
+the 0.5% asked of the budget. What the budget has to show beyond that is
 that the terms explain the code the tester chose: the landing (d) must lie
-inside the code's rounding window (half a code step; the search keeps c + 1
+inside the code's rounding window, half a code step (the search keeps c + 1
 only while the half-step rounding state still lags). It does at every
-corner (|d| 0.09 to 0.67% against windows of 0.55 to 0.76%). So every
-corner's error is its systematic part, (b1) + (b2) + (a) + (e1), plus a
-landing inside the window: typ -0.82%, slow -0.68%, fast -0.20%, slow_cold
--2.05%, fast_hot +4.05%. The goal of the specification's row (4%) and of W1
-(2%) is met by the systematic part only where it is under 2% less half a
-step; slow_cold and fast_hot are not.
+corner: |d| is 0.05 to 0.49% against windows of 0.54 to 0.79%, and 0.04 to
+0.46% once the tester's own 20 ns step (e2) is taken into the landing. Two
+corners sit near the window's edge (slow -0.47 of 0.56, fast_hot -0.49 of
+0.54 at 2 ns; -0.46 and -0.29 at the tester's step): a term moved by a few
+tenths of a percent (mismatch, the 20 ns step) would move their code by
+one. So each corner's error is its systematic part plus a landing inside
+the window: typ +0.18%, slow -0.60%, fast +1.40%, slow_cold -0.08%, fast_hot
++2.92%. Against the 2% aim a systematic part must stay under 2% less half a
+step (1.46% at fast_hot's code, 1.21% at fast's): fast_hot's is 1.46% over
+that, and fast's (+1.40%) 0.19% over, so fast meets 2% today only because
+its code lands near the middle of its window (-0.06%).
 
-Independent block runs against the in-situ terms:
-- (a): comp_delay (the comparator alone on the tuned rail, loaded as at
-  fcode 0) at common mode 0 gives B (180 mV) minus A (60 mV) rising delay
-  of -12.8 ns (typ), -8.1 (slow), -17.5 (fast), -17.9 (slow_cold), -6.9
-  (fast_hot); in situ -16.9, -6.9, -22.5, -42.6 and +1.7 ns. At 0.055% of
-  f0 a ns (2 pi f / 2Q), the block run explains (a) within 0.3% at typ,
-  slow and fast, and not at slow_cold (1.4% short: A is 67.5 ns slow in situ
-  against 54.4 ns in the block run) or fast_hot (0.5%). The block run puts
-  B's common mode exactly where it asks; in the IP B's trip against V1's
-  common mode moves with VDDT's ripple and the transient common mode, and
-  B's delay moves about 3 ns a mV of common mode (below). So (a) is taken
-  from the in-situ run.
-- (b2): gm_swing (one unit) gives the unit's own large-signal gm and gate
-  capacitance (gm_swing, 75 mV a side, outputs held): its f0 estimate
-  (gm change less 0.74 x gate-charge change) is +0.98% (typ), +0.54%
-  (slow), +1.68% (fast), +1.73% (slow_cold) and -0.31% (fast_hot; -0.80%
-  with the outputs swinging). In situ (b2) is 0.00, +0.13, +0.30, -0.44 and
-  +3.84% of error, i.e. the large-signal f0 moves by 0.00, -0.13, -0.30,
-  +0.44 and -3.7%. The unit alone does not explain (b2) within 0.5% at any
-  corner but slow: the unit expands, the filter at the trim's swing does
-  not, and at fast_hot it compresses steeply. (b2) is taken from the
-  in-situ run, and its cause inside the filter is open (below).
-- (e2): the tester's trim runs with a 20 ns step limit; at that step the
-  decision moves by -0.19% (fast_hot) to +0.13% (slow_cold) of f0, within
-  the landing window at each corner, so the tester's codes are not an
-  artefact of its step. The deck's own 2 ns step against 1 ns (typ, once):
-  0.75 mrad of theta and 0.81 mrad of phi, 0.013% of f0.
+What the Q fix changed (against the first cut's budget, below): V1's DC
+common mode is now within 0.6 mV of VCM (it was 4.8-9.1 mV under), and in
+the 60 mV transient it sits 4.0-5.4 mV above VCM (it was 1.7-5.0 mV under);
+B's rising delay fell from 25-34 ns to 21-26 ns. The comparator term (a) is
+still negative everywhere and largest at slow_cold (-1.60%, A 54.6 ns
+against B 21.2 ns) but is now offset there by (b1), (b2) and (e1). The Q
+step's own term (e1) grew: about -0.17 to -0.20% of f0 a Q code away from 32
+(slow -0.83% at 37, fast +1.00% at 27): the Q step changes gm2's on and off
+units on V1, which the trim at QCODE 32 cannot see.
 
 ## Dominant terms and causes
 
-### fast_hot: (b2) large signal, +3.84% of a +4.05% systematic error
+### fast_hot: (b2) large signal, +3.50% of a +2.92% systematic error
 
-At the trim's swing (V1 144 mV differential peak, 72 mV a side, QCODE 32,
-code 91) the filter is slower than its small-signal self: V1's rising zero
-crossing is in phase with the pins' at 499.1 kHz against 518.3 kHz by AC
-(large_signal, fast_hot). The trim locks the large-signal filter to
-500 kHz, and the tester's AC then reads the small-signal f0 3.8% higher. The
-term is small elsewhere (-0.44 to +0.30%). What it is not (hand runs of the
-same circuits at fast_hot, code 91, one transient each at the variant's own
-small-signal phase zero, the shift converted to f0 by the AC phase slope;
-schematic, not recorded by a make target):
+At the trim's swing (V1 152 mV differential peak, 76 mV a side, QCODE 32,
+code 93, VDDT 0.65 V, the lowest of the corners) the filter is slower than
+its small-signal self: V1's rising zero crossing is in phase with the pins'
+at 495.0 kHz against 512.3 kHz by AC. The trim locks the large-signal
+filter (trim_f 497.5 kHz, a landing of -0.49%) and the tester's AC then
+reads the small-signal f0. The same term is +0.61 to +0.98% at the other corners, at swings of 147 to 187 mV;
+so it is not the swing alone but the swing at fast_hot's bias. The other
+terms at fast_hot are small and partly cancel: (b1) +0.26, (a) -0.51, (e1)
+-0.33%.
 
-| variant (fast_hot, code 91, 60 mV) | V1 zero-crossing phase at the AC phase zero | as f0 |
-|---|---|---|
-| whole top (large_signal) | -162 mrad | -3.7% (deck's interpolation) |
-| top without comparator B and the V2 dummy comparator | -157 mrad | about -2.9% |
-| top without both comparators on V1/V2 and both buffers | about -190 mrad | about -3.5% (slope taken 27 kHz away: rough) |
-| filter and tuned rail alone (the settling bench's circuit) | -128 mrad | -2.4% |
-| the same, VDDT and VCM from ideal sources at the rail's values | -127 mrad | -2.4% |
-| the same with tuned rail, gm2 unit balanced (copy, below) | -118 mrad | -2.3% |
+Hand runs at fast_hot split it further: copies of the project in which only
+the named part differs (a copy's spice/ or bench deck changed there, never
+this worktree's spice/), each run as `signoff sim signoff/wigtrim.toml
+large_signal --corner fast_hot` in the copy; schematic, one run each, code
+93, QCODE 32, the same deck and its interpolation. Not recorded by a make
+target (481-545 CPU-s each):
 
-So neither the comparators' kickback, the buffers, the rail's ripple nor
-gm2's narrow-PMOS unit makes it; the filter itself does. The unit alone
-(gm_swing, fast_hot, 75 mV a side) changes its gm by -0.93% (outputs held)
-or -1.14% (outputs swinging as V2 does) and its gate charge by -0.8%, which
-moves f0 by only -0.3% to -0.8%. The rest sits in the filter's large-signal
-interaction, not yet separated: the common-mode loop (cm_ctrl, 640 unit
-inverters on each pair) while V1's common mode rises 3.7 mV and carries a
-2f ripple of about 4 mV, the off units' gates, and the V2 swing on the
-arrays' outputs at the lowest VDDT (0.65 V). It grows with the swing: with
-V1's swing cut to 61 mV (copy below) the term falls to +1.32%.
+| run (fast_hot, code 93) | V1, mV | ac_fz, kHz | (b2) zero crossings / fundamental, % | (a), % | A / B delay, ns | trim_f, kHz |
+|---|---|---|---|---|---|---|
+| large_signal as recorded (60 mV reference) | 152 | 512.33 | +3.50 / +3.03 | -0.51 | 32.0 / 25.6 | 497.53 |
+| reference at 30 mV (the deck's two source amplitudes halved) | 87 | 512.33 | +1.35 / +1.05 | -0.61 | 38.1 / 28.2 | 508.60 |
+| B squares an ideal copy of V1 (two VCVS; B's input no longer on V1) | 152 | 515.43 | +3.34 / +2.86 | -0.51 | 32.0 / 25.7 | 501.32 |
+| A, B and V2's dummy comparator on an ideal copy of VDDT's DC value | 152 | 512.59 | +3.12 / +3.05 | -0.32 | 30.2 / 25.3 | 498.68 |
+| gm1 at code 46 (93 >> 1) on its own bus, 60 mV | 86 | 510.75 | +1.62 / +1.22 | -0.34 | 33.5 / 28.3 | 504.33 |
+| gm1 at code 34 ((93 >> 2) + (93 >> 3), 3/8) on its own bus, 60 mV | 65 | 509.99 | +1.22 / +0.85 | -0.27 | 34.0 / 29.6 | 505.19 |
 
-### slow_cold: (a) comparators, -1.69% of a -2.05% systematic error
+What they show:
+- The term is the filter's own. Comparator B's load and kickback on V1
+  carry 0.16% of it (+3.34 against +3.50%), and the comparators' edges on
+  the rail 0.38% (+3.12%; by V1's fundamental nothing: +3.05 against
+  +3.03%). So about 3.0% of the 3.5% is in the filter at the trim's swing,
+  as the first cut found with the comparators and buffers removed.
+- It falls steeply with V1's swing: by the fundamental +3.03% at 152 mV,
+  +1.22% at 86 mV, +0.85% at 65 mV (about the 1.3th to 1.6th power of the
+  swing); with the reference at 30 mV (V1 87 mV, gm1 at its full code)
+  +1.05%, so gm1's own 30 mV a side adds about 0.2% at 60 mV.
+- The comparator term (a) at fast_hot is not B's interaction with V1 (the
+  ideal copy leaves it at -0.51%); it is B's rising delay (25.6 ns at
+  152 mV) against A's (32.0 ns at 60 mV); the ideal rail trims it to
+  -0.32%. It shrinks as B's input approaches A's (-0.27% at 65 mV).
+- Which part of the filter makes the large-signal shift (gm compression of
+  gm3/gm4 at 76 mV a side on VDDT 0.65 V, the common-mode loop: V1's common
+  mode rises 5.2 mV in the transient, the off units' gates) is still not
+  separated; the first cut's unit run (gm_swing, fast_hot) gave only -0.3 to
+  -0.8% of f0 from one unit's gm and gate charge.
 
-Comparator A squares 60 mV at VCM; comparator B squares V1 at 167 mV, with
-its common mode 2.8 mV under VCM in the 60 mV transient (6.7 mV at DC). In
-situ (large_signal, slow_cold) A's rising delay is 67.5 ns and B's 25.0 ns:
-B's edge comes 42.6 ns early, the flip-flop sees a lead of 134 mrad, and
-the search stops with f0 1.69% low (the decision's own frequency slope,
-interpolated between the two runs). The same sign and a smaller size at typ
-(-0.82%), fast (-1.20%) and slow (-0.37%). Alone, the comparator is slower
-at 60 mV than at 180 mV (7 to 18 ns) and B's rising delay moves about 3 ns
-a mV of common mode (comp_delay), which a first reading blames; but a copy
-with V1 at A's amplitude (59 mV) and its common mode at VCM leaves (a) at
--1.62% (below): the in-situ difference at slow_cold is not explained by the
-comparator's amplitude or common-mode dependence, and its cause is open.
+### The change proposed for fast_hot: gm1 at 3/8 of the code during the trim
 
-### Fixes proposed at the causes, and what a copy showed
+Since the term follows V1's swing and gm1 sets that swing without entering
+the resonator (gm1's gates are on the pins, its drains on V1), the least
+disturbing change is to lower gm1 while the search runs and give it the
+code again after DONE: gm1 on a code bus of its own, driven during the
+trim with (code_a >> 2) + (code_a >> 3) (3/8: two shifts and a 6-bit add in
+rtl/trim_sar.sv, or the same sum in the top's code drivers), and code_a
+after DONE and on the loaded path (TRIM_EN = 0). spice/filter.spice then
+takes gm1's 14 code lines as ports of their own and spice/wigtrim.spice
+gets 7 more kit inverter pairs for them. What stays as it is: the
+resonator (gm3, gm4, C1, C2), gm2 and the Q step, the comparators, the
+reference (60 mV, as the specification's row asks), every figure taken
+after DONE (AC f0, Q, HD3, noise, power), and the search's sequence and
+cycle count. What changes in the trim: V1 swings 65 mV instead of 152 mV
+at fast_hot; gm1's on and off units load V1 differently, so the
+small-signal phase zero during the trim falls from 512.33 to 509.99 kHz
+(-0.46%), an error the trim cannot see; and B's input comes close to A's.
 
-Runs on copies of the project (spice/ files changed there only; the
-worktree's blocks are unchanged), bench large_signal at the tester's code,
-same commands (`signoff sim signoff/wigtrim.toml large_signal --corner C`
-in the copy):
+At fast_hot, code 93 (the run above and the recorded one):
 
-1. gm2's unit with the unit's strength ratio, so that its trip point is
-   VCM: each side NMOS three W0.15/L10 in series (W/L 1/200) and PMOS
-   W0.4/L10 (W/L 1/25), both 2/3 of the unit's (u2 about 0.67 u against
-   0.63 u). V1's common mode then sits at VCM (DC +0.1 mV at fast_hot,
-   -0.6 mV at slow_cold, against -7.3 and -6.7 mV), so B's common mode no
-   longer depends on gm2. Cost seen: its three-device stack and wider PMOS
-   add gate charge on V1 and on V2's dummy; at code 91 f0 falls from 518 to
-   498 kHz (fast_hot), at code 66 from 493 to 472 kHz (slow_cold): C must be
-   re-sized, or the codes rise about 4%. Alone it leaves (b2) at fast_hot
-   (filter alone: -118 mrad against -128 mrad).
-2. gm1 on its own code bus during the trim, at 3/8 of code_a
-   ((code_a >> 2) + (code_a >> 3), code_a again after DONE), so that V1
-   swings about Q(32) x 60 mV x 3/8 = 60 mV, the same as A's input, and the
-   filter's large-signal term falls with the swing. The logic drives a
-   third bus; gm1's gates are on the pins, so the resonator is unchanged,
-   but gm1's on and off units load V1 differently: at fast_hot the
-   small-signal phase zero at gm1 code 33 is 515.0 kHz against 518.3 kHz at
-   91, a +0.64% error that the trim cannot see.
+| term at fast_hot, % | today | gm1 at 3/8 during the trim | gm1 at 1/2 |
+|---|---|---|---|
+| (b1) + (e1): the tester's f0 against V1's phase zero, gm1 at 93 | -0.08 | -0.08 | -0.08 |
+| gm1's code during the trim: ac_fz(93) / ac_fz(trim code) - 1 | 0 | +0.46 | +0.31 |
+| (b2) large signal (zero crossings) | +3.50 | +1.22 | +1.62 |
+| (a) comparators | -0.51 | -0.27 | -0.34 |
+| systematic part: out_f0 at the Q code / trim_f - 1 (the terms' product) | +2.89 | +1.33 | +1.51 |
+| at the window's edge: systematic part + half a step (0.54%) | 3.43 | 1.87 | 2.05 |
 
-With 1 and 2 together:
+So 3/8 brings fast_hot under 2% for any landing in its window (1.33%
+systematic, 1.87% at the window's edge; the decision at code 93 would lie at
+505.2 kHz, so the search would settle one code lower, near 92, and read
+about +1.3%); half the code is not enough at the window's edge (2.05%).
+A smaller share than 3/8 would cut (b2) further but adds to gm1's loading
+term and slows B (its delay approaches A's only near A's 60 mV).
 
-| copy run, tester's code, 60 mV | fast_hot (code 91) | slow_cold (code 66) |
-|---|---|---|
-| V1 amplitude, mV differential | 144 -> 60 | 167 -> 59 |
-| V1 common mode in the transient, mV against VCM | -3.6 -> +0.9 | -2.8 -> 0.0 |
-| in-situ rising delay A / B, ns | 32.7 / 34.3 -> 34.8 / 29.8 | 67.5 / 25.0 -> 54.5 / 24.8 |
-| (b2) large signal, % | +3.84 -> +1.29 | -0.44 -> +0.48 |
-| (a) comparators, % | -0.05 -> -0.33 | -1.69 -> -1.62 |
+The same change at the other corners (copies with gm1 at 3/8 of the
+tester's code from ideal level sources, `signoff sim ... large_signal
+--corner C` in the copy; today's figures in brackets; the systematic part
+as the ratio, the tester's f0 at its Q code against the copy's trim_f):
 
-- fast_hot: the dominant term falls 3x with the swing (2 alone gave +1.32%,
-  so 1 adds nothing to it); with the gm1 code's +0.64% and (b1) +0.38% the
-  systematic error would be about +2.0% against +4.05%. Not enough for the
-  2% goal of W1 with half a code step on top. The swing reduction is the
-  fix at the cause as far as it is known; the filter's own large-signal
-  mechanism (common-mode loop under swing, off units' gates, V2's swing at
-  VDDT 0.65 V) still has to be separated, by runs of the filter with parts
-  replaced by their small-signal equivalents, before a circuit change is
-  chosen for it.
-- slow_cold: equal amplitude and common mode do not remove (a): B, at
-  59 mV and its common mode at VCM, still switches 30 ns before A. So the
-  comparator term at slow_cold is not the amplitude or common-mode
-  dependence that comp_delay shows (B alone at 60 mV would be about as slow
-  as A, 54 ns). A's delay in situ (54.5 ns) now equals the block run's
-  (54.4 ns); B's (24.8 ns) is the outlier. Not yet separated; the
-  candidates are B's drive (V1 is a 24 pF node whose differential voltage is
-  not a clean sine: the crossing slope of V1 against the fundamental) and
-  the comparators' coupling through VDDT (each edge moves VDDT 17 to 38 mV,
-  comp_delay, and the preamp turns that into common mode). The next run is
-  comparator B on a copy of the pins' waveform in situ (same circuit, B's
-  input from an ideal copy of V1's fundamental) to split drive from supply.
-  No circuit fix is proposed for slow_cold yet; a fix that removes
-  comparator differences by construction is to swap A and B between the
-  three votes (chopping) so that each comparator squares each signal, which
-  cancels a fixed delay difference but not one that depends on the signal.
+| gm1 at 3/8 during the trim | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| gm1's code during the trim | 27 | 33 | 22 | 22 | 34 |
+| V1 amplitude, mV | 64 (169) | 72 (187) | 54 (147) | 57 (158) | 65 (152) |
+| gm1's code term, % | +0.04 | +0.07 | +0.08 | +0.06 | +0.46 |
+| (b2) large signal, % | +0.55 (+0.74) | +0.52 (+0.74) | +0.55 (+0.98) | +0.55 (+0.61) | +1.22 (+3.50) |
+| (a) comparators, % | -0.76 (-0.87) | -0.41 (-0.56) | -1.12 (-1.26) | -1.48 (-1.60) | -0.27 (-0.51) |
+| systematic part, % | +0.13 (+0.17) | -0.61 (-0.61) | +1.18 (+1.39) | +0.02 (-0.10) | +1.33 (+2.89) |
+| at the window's edge (\|systematic\| + half a step), % | 0.80 | 1.17 | 1.97 | 0.81 | 1.87 |
 
-## Settling before a vote (W6)
+(slow's copy ran with rshunt 1e10, the tester's trim setting: with the
+deck's 1e12 it stopped with 'timestep too small'; see the last section.)
+Every corner then stays within 2% for any landing in its rounding window,
+fast with the least margin (1.97% at the window's edge; today 2.18%). The
+comparator term (a) hardly moves with B's swing (fast: -1.26 to -1.12% with
+B at 54 mV, closer to A's 60 mV than before), which is the open question of
+entry 24: with V1 at 54 to 72 mV, near A's 60 mV, B's rising delay is
+still 4 to 27 ns shorter than A's (most at slow_cold, 25.8 against 52.4 ns). A fix of
+the comparator term (A and B swapped between votes, or the preamp's
+common-mode sensitivity) would widen fast's margin; it was not simulated.
 
-`make settling` (doc/results/settling.txt): the filter with its tuned rail
+### The other corners
+
+- fast (+1.33%, systematic +1.40%): the positive terms are the Q step
+  (e1, +1.00%: the tester's Q code 27 is five under 32), (b1) +0.67% and
+  (b2) +0.98%, offset by the comparators (a) -1.26% (A 41.7 ns at 60 mV,
+  B 21.6 ns at 147 mV). Within 2% only because its code lands near the
+  middle of its window; at the window's edge it would read about 2.2%.
+- slow (-1.07%): the Q step (e1, -0.83% at Q code 37) and a landing of
+  -0.47% near the window's edge (-0.56%); systematic -0.60%.
+- slow_cold (-0.57%): the comparator term is still the largest (a, -1.60%:
+  A 54.6 ns, B 21.2 ns, as in the first cut), offset by (b1) +0.48, (b2)
+  +0.61 and (e1) +0.42%; systematic -0.08%.
+- typ (+0.22%): (b2) +0.74 against (a) -0.87%; systematic +0.18%.
+- The comparator term (a) is negative at every corner: B's rising delay
+  (on V1) is 6 to 33 ns shorter than A's (on the pins). The gm1 copies below show that this is
+  not B's larger input: with V1 at 54 mV at fast (A's input is 60 mV), B
+  still rises 19 ns before A (26.3 against 45.1 ns) and (a) is -1.12%.
+
+## The first cut's budget (records at commit 21ae2bf), for comparison
+
+`make large-signal` on the first cut's circuit (before the Q fix; codes
+typ 75, slow 85, fast 67, slow_cold 66, fast_hot 91), same deck and terms;
+the record was replaced by today's and stays in the history at 21ae2bf:
+
+| first cut, % | typ | slow | fast | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| (b1) peak | +0.23 | +0.09 | +0.46 | +0.30 | +0.38 |
+| (b2) large signal (zero crossings) | +0.00 | +0.13 | +0.30 | -0.44 | +3.84 |
+| (a) comparators | -0.82 | -0.37 | -1.20 | -1.69 | -0.05 |
+| (e1) Q step | -0.22 | -0.54 | +0.23 | -0.22 | -0.12 |
+| systematic part | -0.82 | -0.68 | -0.20 | -2.05 | +4.05 |
+| tester's figure (first cut, signed) | -0.26 | -0.20 | -0.30 | -1.39 | +3.92 |
+
+The Q fix moved (b2) up by 0.6 to 1.1% at every corner but fast_hot
+(+3.84 to +3.50%) and brought V1's common mode to VCM; slow_cold's
+comparator term stayed (-1.69 to -1.60%) but is now offset by the other
+terms, so slow_cold went from -2.05 to -0.08% of systematic error.
+
+## Settling before a vote (W6): first cut's circuit, not run again
+
+`make settling` (doc/results/settling.txt, recorded at commit 1120b2b on the
+first cut's circuit; not run on today's): the filter with its tuned rail
 (no comparators, so the phase is V1's own), QCODE 32, 60 mV at 500 kHz; the
 code steps as the search steps it, 10 ns after a rising reference crossing:
 64 for 8 cycles, then 96 (the second trial: the highest code any corner's
@@ -282,9 +332,10 @@ slow_cold after 64 -> 96): the filter's own frequency there (f0(96) about
 comparators' delay settling with V1's amplitude (it follows the same
 envelope), and mismatch.
 
-## Excess phase with non-quasi-static models (R6)
+## Excess phase with non-quasi-static models (R6): first cut's circuit, not run again
 
-`make nqs` (doc/results/nqs.txt, schematic, five corners). The kit's
+`make nqs` (doc/results/nqs.txt, schematic, five corners, recorded at commit
+21ae2bf on the first cut's circuit; not run on today's). The kit's
 rfmode = 1 is not a switch for the non-quasi-static lag alone: it selects
 the PSP-NQS model (swnqs = 5) together with the RF layout's charge geometry
 (dwq +481 nm NMOS, +476 nm PMOS, other dlq and cfrw). On the unit's W0.15
@@ -324,9 +375,10 @@ transadmittance phase at 500 kHz, less 180 degrees):
   took minutes an analysis (first version of the bench: integrator at
   rfmode 1, -68 mrad at typ and slow_cold, again the RF geometry).
 
-## Comparator delays at the trim's real inputs
+## Comparator delays at the trim's real inputs: first cut's circuit, not run again
 
-`make comp-delay` (doc/results/comp_delay.txt): comparator alone on the
+`make comp-delay` (doc/results/comp_delay.txt, recorded at commit 1120b2b
+with the first cut's rail load; not run on today's): comparator alone on the
 tuned rail, its input through 1 kohm a side, out into a kit flip-flop's
 clock; the rail loaded by both common-mode networks and the output buffer
 (about 45 uA, as at fcode 0). Rising delays, ns (the flip-flop decides on
@@ -358,25 +410,36 @@ rising edges):
   in the IP it holds, but each comparator edge still moves VDDT by 17 to
   38 mV peak to peak (vddt_ripple_mv).
 
+
 ## What was run, and what was not
 
-Run: the five make targets above at the five corners (schematic, one
-sample, no mismatch), and the hand variants and copy runs named above
-(fast_hot and slow_cold only). Not run or not done:
-- No mismatch: the comparator offsets' share (architecture section 5) is
-  not in this budget.
-- The cause of (b2) inside the filter at fast_hot and of B's short delay
-  at slow_cold are not isolated (runs proposed above).
-- The comparator fix itself (a preamp with less common-mode and amplitude
-  sensitivity, or comparators on a supply of their own) was not simulated.
-- The filter at rfmode 1 was left out (its operating point took minutes an
-  analysis); the NQS lag is taken from one unit.
-- The large-signal and comparator terms at fast_hot come from an
-  interpolation whose zero lies 5 kHz outside the two frequencies run
-  (503.9 and 518.3 kHz; phase curvature there under 1%, about 0.05 kHz).
-- The hand variants of the top and of the filter alone (table under
-  fast_hot) are not recorded by a make target; their decks were the
-  large_signal and settling decks with elements removed, run by ngspice.
-- doc/results/large_signal.txt: the make recipe that recorded it did not
-  yet append each run's full figures; they were appended afterwards from
-  each corner's run.log, copied as the run ended (said so in the file).
+Run for this budget (today's circuit, schematic, no mismatch, ngspice 45):
+`make large-signal`'s five corners (as said above, two at a time with
+--out), and the hand runs in copies named in the fast_hot section (fast_hot,
+and gm1 at 3/8 at the other four corners). The copy at slow with gm1 at
+3/8 stopped with 'timestep too small' at node iref (1.48 us into its first
+transient) with rshunt 1e12 and was run again with rshunt 1e10, the
+tester's trim setting (doc/failures.md, entries 14 and 29). Not run or not
+done:
+- The tester was not run; its figures are the CI run's at 3613d3c.
+- gm-swing, comp-delay, nqs and settling were not run again on today's
+  circuit; their sections above are the first cut's.
+- No mismatch: the comparator offsets' share (architecture section 5) and
+  the tester over samples (make tester-mc) are not in this budget.
+- The proposed change was simulated only as copies with gm1's code from
+  ideal level sources at a fixed code; neither the logic, the top's code
+  drivers nor a trim of the changed circuit (a search from reset) was run,
+  so the codes it would settle on are estimated from trim_f, not simulated.
+- The cause of (b2) inside the filter at fast_hot is not isolated (gm
+  compression of gm3 and gm4 at VDDT 0.65 V, the common-mode loop, the off
+  units' gates).
+- The Q step's term (e1), about 0.17 to 0.20% of f0 a Q code, was not split
+  (gm2's on and off units' capacitance on V1 against its phase).
+- The deck's step check (e2) changes only the step (20 ns); the tester's
+  trim also runs reltol 1e-3 and rshunt 1e10, which the deck does not copy.
+- The large-signal and comparator terms come from a linear interpolation
+  between two frequencies (2.5 to 3.2 kHz apart, 11.9 kHz at fast_hot);
+  the zero-crossing zero lies outside them by 1.2 to 3.0 kHz, by 5.4 kHz at
+  fast_hot, and trim_f by up to 2.9 kHz (fast_hot). The phase is close to
+  linear over such spans (first cut: curvature under 1%, about 0.05 kHz),
+  and a third frequency was not run to check it on today's circuit.
