@@ -322,9 +322,14 @@ its failing case. "Tester" figures below name the run that made them.
        the Q fix (gm2_bit, smaller cm_ctrl, larger MIM share) the tester
        gives +0.22, -0.13, +1.33, -0.57 and +2.38% (typ, slow, fast,
        slow_cold, fast_hot; CI run, schematic).
-       Not fixed yet to the 2% aim: a comparator with more gain before its
-       decision (equal delays at 60 and 170 mV) and the cause of the
-       large-signal shift inside the filter remain open. With mismatch at
+       Not fixed yet to the 2% aim. The budget of today's circuit
+       (doc/trim_budget.md, make large-signal at today's codes; its signed
+       terms sum to the tester's figure within 0.05% at every corner) puts
+       fast_hot's +2.38% on the filter's own large-signal shift at the
+       trim's swing (+3.50%), which falls with V1's swing. gm1 at 3/8 of the
+       code during the search was proposed (systematic +1.33% at fast_hot in
+       copies of the deck) and reviewed (X1 to X12 below): not built, since
+       it raises the comparator offset's share (X1). With mismatch at
        fast_hot (make tester-mc, two seeds finished): +2.84% and +3.80%;
        the model's 1,000 draws give a sigma of 0.44% (make trim-mc)
      - tester.f0_err_pct every corner; make large-signal
@@ -431,3 +436,133 @@ so no review of a changed plan was held for them. Two bench settings changed
 with them: the tester's trim deck takes rshunt 1e10 (doc/failures.md, entry
 29) and comp_delay's reference source has 1 Gohm and 1 pF (entry 30); the
 logic bench runs the model with its large-signal term off (entry 31).
+
+Review of a changed plan: gm1 at 3/8 of the code during the search (X1 to X12)
+------------------------------------------------------------------------------
+
+The plan reviewed: gm1 on a code bus of its own, driven with
+(code_a >> 2) + (code_a >> 3) while the search runs and with code_a after
+DONE and on the load path, so that V1 swings about 60 mV instead of 150-190
+mV during the trim (doc/trim_budget.md, 'The change proposed for fast_hot';
+doc/failures.md, entry 37). One reviewer, given the specification, the
+architecture and the changed plan with the budget's figures only, worked
+the cases by hand with a short scratch calculation; no simulation of the
+project's circuits was run for the review. The plan was not built: finding
+X1 shows that the comparator offset's share of the trim error grows by
+about the ratio of the swings, so the change may move the mismatch spread
+at fast past what it gains at fast_hot; that has to be settled by
+`make tester-mc` at fast and fast_hot (and a budget with the measured
+comparator offset) before the plan is taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - X1
+     - Comparator B's offset acts at V1; with V1 at 54-72 mV instead of
+       147-187 mV its share of the trim error grows about 2.7-2.9 times. At
+       fast (code about 63, Q(32) about 2.45) the reviewer's estimate of
+       sigma grows 1.5 times: the window's edge (1.97%) plus 3 sigma comes
+       to 3.7% at 0.8 mV of comparator sigma and 4.7% at 1.25 mV (the
+       measured comp_offset sigma is 1.35 mV at typ)
+     - serious
+     - the plan is not built; the budget must carry the offset term with the
+       measured sigma, and the tester over 30 mismatch seeds at fast and
+       fast_hot must show the spread with and without the change; gm1 at
+       1/2 is the fallback to weigh (about +0.35% systematic for about
+       -0.3% of 3 sigma, reviewer's estimate)
+     - make tester-mc (fast, fast_hot), comp_offset
+   * - X2
+     - The plan lists code_g by mode (trim, reset, TRIM_EN = 0) without a
+       priority: with TRIM_EN = 0 and reset held (no reference, so the
+       synchronised release never comes) gm1 would stay at 24 while gm3 and
+       gm4 follow CODE_IN, and a Q step in that state would set Q near 9
+     - serious
+     - derive code_g from code_a: 3/8 of code_a only while trimming and not
+       DONE, code_a otherwise; logic bench cases for TRIM_EN = 0 in reset
+       with no clock, reset after DONE, code_g in every mode, CODE_OUT never
+       code_g
+     - logic bench (when built)
+   * - X3
+     - The expected figures come from ideal level sources at 3/8 of the
+       tester's code; the RTL's floor sum gives 0.34-0.375 of the code (22
+       at code 63, not 23.6), and no trim from reset was run
+     - minor
+     - the tester at five corners and the crossings with the real logic
+     - tester (when built)
+   * - X4
+     - At DONE gm1's code steps back to code_a: V1's amplitude steps from
+       about 60 to about 160 mV and the rail takes a load step; the tester's
+       AC steps must see gm1 at the stored code
+     - minor
+     - logic bench: lead toggled after DONE leaves code, DONE and ERR frozen;
+       the power window starts at least 5 cycles after DONE; the tester's
+       AC decks drive gm1's bus with the stored code
+     - logic bench, tester (when built)
+   * - X5
+     - Comparator B then works at 35-70 mV (35 mV at code 40), where only A
+       has been characterised (60 mV)
+     - minor
+     - B's delay and function at 30-70 mV at fast_hot and slow_cold; make
+       large-signal and the model's comparator parameters at the new swing
+     - comp_delay, large_signal (when built)
+   * - X6
+     - The low end of the code range becomes offset-limited (code 40: sigma
+       of f0 from the offsets 0.70% -> 1.16% at 0.8 mV, reviewer's
+       estimate); at code 127 the rounding trial c + 1 = 128 must be
+       defined in the adder
+     - minor
+     - an 8-bit sum for the rounding trial, or clamp; the datasheet's 3
+       sigma figure by code
+     - logic bench, make trim-mc (when built)
+   * - X7
+     - Settling per decision does not depend on gm1 (the envelope's time
+       constant is 2C over the damping); the floor sum makes one-code steps
+       of code_g uneven (up to 12.5% of V1's amplitude), an in-phase step
+     - note
+     - none needed; Q(32) during the trim to be read from the tester
+     - tester (when built)
+   * - X8
+     - Pin loading, gm1's feedforward and the flip-flop's setup window are
+       inside the plan's figures or negligible (setup window about 0.006%
+       of f0)
+     - note
+     - V1's common mode during the trim against after DONE to be read from
+       the budget deck
+     - large_signal
+   * - X9
+     - A fit of the large-signal term to the three swings run (0.36% +
+       1.15e-4 V^2, V in mV) leaves about 0.36% that does not fall with the
+       swing, possibly a transient-against-AC or time-step part
+     - minor
+     - the budget deck at 20 and 10 mV and with the largest step halved
+     - large_signal (hand runs, not yet run)
+   * - X10
+     - Plumbing not listed: code_g through an adder glitches on the switch
+       gates at each code change and adds a combinational output path;
+       d_cosim's vector grows; every deck that instantiates the filter or
+       the top needs the new ports; the reset state loads the rail lighter
+     - minor
+     - register code_g from the next-state code; update the decks; rerun
+       rail_loop and startup
+     - flow, rail_loop, startup (when built)
+   * - X11
+     - No figure would catch gm1 left on code_a (the old wiring reads +2.9%
+       at fast_hot, inside the 4% row)
+     - minor
+     - a planted fault with gm1 on code_a, caught by a tester figure of V1's
+       amplitude (or code_g's read-back) at the last decision, and logic
+       bench checks of code_g
+     - fault (when built)
+   * - X12
+     - The architecture's sections 1, 3, 4 and 5 (the offset formula's B
+       term) and the specification's 'gm1 follows that code' hold only
+       outside the search; the model needs C1 as a function of both codes
+     - note
+     - to be written with the change
+     - doc, model (when built)
