@@ -27,6 +27,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import wigbench as wb  # noqa: E402
@@ -40,6 +42,7 @@ T_RAMP = 10e-6        # supply ramp (reference settings only)
 QTRIM = 32            # Q code held during the f0 trim
 QSTEP = (32, 48)      # the two Q codes of the Q step
 LEAD_WINDOW = 5e-9    # the flip-flop's clock-to-Q, with margin
+RST_CODE = 64         # the code trim_sar holds in reset (its first trial, rtl/trim_sar.sv)
 
 # Simulation settings. FAST is what the sign-off runs. REF keeps the first
 # cut's settings (`make tester-ref`, or --ref): power-up by a supply ramp,
@@ -69,8 +72,9 @@ FAST = dict(
     tran="10n {t} 0 20n",  # trtol stays at ngspice's 1 (see the trim deck's solver note)
     hd3_settle=6,
     hd3_fft=4,
-    # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md):
-    # such a run is done again whole with reltol 3e-4 (about 1.5 times the iterations)
+    # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md;
+    # a Newton iterate that went NaN, doc/failures.md, entry 35, not removed): such
+    # a run is done again whole with reltol 3e-4 (about twice the iterations)
     fallback=dict(options="method=gear maxord=1 reltol=3e-4 rshunt=1e12"),
 )
 SET = REF if "--ref" in sys.argv[1:] else FAST
@@ -171,11 +175,32 @@ Rsn sn inn {RSRC}
 """
 
 
+def op_code():
+    """The code the trim deck's operating point holds: RST_CODE when the run
+    starts from the operating point in reset (the logic's outputs whose reset
+    value is 1 then cross d_cosim inverted, benches/trim_sar_cosim.sv); 0 with
+    the first cut's supply ramp, which kept d_cosim's start at 0."""
+    return 0 if SET["ramp"] else RST_CODE
+
+
 def trim_deck(vvp, n_run):
     t_rel = SET["t_rel"]
     t_end = t_rel + n_run / FREF
     start = ("power-up by a supply ramp" if SET["ramp"]
              else "from the operating point in reset")
+    # logic outputs of the bits set in the reset code come inverted (r) and are
+    # inverted back here, so that they read 1 in the operating point
+    inv = [f"{bus}{k}" for bus in ("a", "b", "o") for k in range(7) if (op_code() >> k) & 1]
+    sar_out = " ".join(f"d{bus}{k}" + ("r" if f"{bus}{k}" in inv else "")
+                       for bus in ("o", "b", "a") for k in range(6, -1, -1))
+    inverters = "" if not inv else f"""* d_cosim posts no output in the operating point (its outputs read 0 there):
+* the bits of the reset code ({op_code()}) come from the logic inverted and are
+* inverted back here (1 ps), so the operating point holds the code the logic
+* holds in reset. With code 0 there (every gm1, gm3 and gm4 unit off, V2's
+* differential mode held by nothing but the shunts) the operating point failed
+* at slow (doc/failures.md, entry 35).
+.model dinv d_inverter rise_delay=1e-12 fall_delay=1e-12
+""" + "".join(f"Ainv_{n} d{n}r d{n} dinv\n" for n in inv)
     return f"""tester: f0 trim {start}, whole circuit with trim_sar in d_cosim
 {common(QTRIM)}
 {supplies(SET["ramp"])}
@@ -194,8 +219,8 @@ Vzero zero 0 0
 Abr_in [zero zero zero zero zero zero zero lead ten rst_n ref_sq]
 + [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref] a2d
 Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
-+ [derr ddone do6 do5 do4 do3 do2 do1 do0 db6 db5 db4 db3 db2 db1 db0 da6 da5 da4 da3 da2 da1 da0] sar
-Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3 do4 do5 do6 ddone derr]
++ [derr ddone {sar_out}] sar
+{inverters}Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3 do4 do5 do6 ddone derr]
 + [a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 o0 o1 o2 o3 o4 o5 o6 done err] d2a
 * Solver: a shunt from every node to ground (rshunt: 10 Gohm with the fast
 * settings, 1 Tohm with the first cut's and the fallback), since the off
@@ -211,7 +236,12 @@ Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3
 * with steps over 5 ns the flip-flop's latch was seen to flip at other
 * comparators' edges (doc/failures.md, entry 20; doc/tester_speed.md). The
 * tester checks that lead changes only just after rising reference edges
-* (lead_glitches).
+* (lead_glitches). The stops with 'timestep too small ... cause unrecorded'
+* traced so far were a Newton iterate that went NaN (the kit's PSP103 runs
+* through OSDI with no voltage limiting): ngspice starts every shorter retry
+* from that iterate, so no retry converges and the step falls to delmin; the
+* message names nothing because the NaN test records no node (doc/failures.md,
+* entry 35). A largest step of 10 ns did not prevent it.
 .save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead)
 .options {SET["options"]}
 .control
@@ -299,7 +329,8 @@ def main():
     RUN.spiceinit()
     ns, nv = logic_counts()
     vvp = os.path.join(WORK, "trim_sar.vvp")
-    r = subprocess.run(["iverilog", "-g2012", f"-Ptrim_sar_cosim.NS={ns}", "-o", vvp,
+    r = subprocess.run(["iverilog", "-g2012", f"-Ptrim_sar_cosim.NS={ns}",
+                        f"-Ptrim_sar_cosim.RST_CODE={op_code()}", "-o", vvp,
                         os.path.join(ROOT, "rtl/trim_sar.sv"),
                         os.path.join(ROOT, "benches/trim_sar_cosim.sv")], capture_output=True, text=True)
     if r.returncode != 0:
@@ -325,6 +356,13 @@ def main():
     if t_rel.size != 1:
         sys.exit("tester: RST_N release not found once in the trim record")
     t_rel = float(t_rel[0])
+    # the code must hold from the operating point to the release: a change
+    # there means the operating point did not hold the logic's reset code
+    held = np.array([sum(int(obits[k][i] > vth) << k for k in range(7))
+                     for i in np.where(t < t_rel)[0]])
+    if not SET["ramp"] and (held.size == 0 or np.any(held != op_code())):
+        sys.exit(f"tester: the code before the release was not {op_code()} throughout "
+                 f"(seen {sorted(set(held.tolist()))}); the trim did not start from the reset state")
     t_done = wm.rising_edges(t, done_v, vth)
     done = int(t_done.size > 0 and done_v[-1] > vth)
     code = sum(int(obits[k][-1] > vth) << k for k in range(7))

@@ -488,3 +488,65 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   built at once, the LVS fault's run failed LVS the same way.
 - Bench: make layout (two copies at once), signoff run signoff/gm3_core.toml
   --only lvs on a patched copy.
+
+## 35. The trim's first try stopped at slow (operating point) and at fast (mid-run) (tester, simulation)
+
+- Symptom: in the CI run at 3613d3c (schematic, no mismatch) the trim's
+  first try (reltol 1e-3, rshunt 1e10) stopped at two corners and both
+  took the fallback. slow: 'Transient op failed, timestep too small ...
+  initial timepoint: cause unrecorded'. fast: 'Timestep too small; time =
+  3.20073e-05, timestep = 2.5e-20: cause unrecorded'.
+- Cause of the slow stop: the operating point was not the reset state.
+  d_cosim posts no output in the operating point, so every code line read
+  0 there (a6 = b6 = 0 in every corner's initial solution) and the logic's
+  reset code 64 reached the circuit only at 1.2 ns (the fast record's code
+  went 0 -> 64 there). At code 0 every gm1, gm3 and gm4 unit is off, so
+  V2's differential mode is held only by the off units, the shunts and
+  cm_ctrl, whose self-loaded and cross-coupled inverters cancel to a
+  differential signal: gmin stepping stalled at gmin 2.3e-9, source stepping at
+  21.4% of the supplies, the transient op failed and left NaN at every node.
+- Cause of the mid-run stops: a Newton iterate went NaN, and ngspice starts
+  every shorter retry from that iterate (the kit's PSP103 runs through
+  OSDI, which evaluates at the previous iterate and has no voltage
+  limiting), so no retry converges and the step falls to delmin / 8. Shown
+  by: 2.5e-20 = delmin / 8 (delmin = 1e-11 x 20 ns), the Newton-failure
+  path, not an event breakpoint; 1,313 and 1,414 iterations on the last
+  point (13 and 14 tries of ngspice's 101); `set ngdebug` printing
+  'non-convergence, node iref is nan' in the transient; XSPICE's timestep
+  backups one under the rejected points (8,210 against 8,211), and no
+  logic event between the code change at 20.05 us and the stop at 32.0 us
+  (the next decision is due at 36.05 us). A trap on invalid floating-point
+  operations (a preloaded library, hand run only) put the first NaN in
+  PSP103's evaluation (a square root of a negative number inside
+  psp103.osdi, with no overflow or division by zero before it); the
+  instance nearest on the stack was the phase flip-flop's clock inverter
+  PMOS (xdff.xp2). The message reads 'cause unrecorded' because ngspice's
+  NaN test records no node and the OSDI load names its loop variable after
+  the loop (NULL). d_cosim, the bridges and the Verilog timescale are not
+  in it: the stop at 32.0 us lies 7 ns after the reference's zero crossing
+  with comparator A's stages mid-way, 27 ns before its output edge.
+- Fix (slow): the bits set in the reset code cross d_cosim inverted and the
+  deck inverts them back (benches/trim_sar_cosim.sv, RST_CODE; d_inverter in
+  the trim deck), so the operating point holds code 64 as the silicon does
+  in reset; the tester stops if the code changes before the release. The
+  slow deck's operating point then converged by dynamic gmin stepping, and
+  the whole first try ran (327,505 iterations, 1,038 CPU-s) to code 91,
+  where the CI run's fallback had ended on 90: the same search (96, 80, 88,
+  92, 90), then the other side of the rounding decision. By AC at QCODE 37,
+  f0 is 499.34 kHz at code 91 (-0.13%) and 494.65 kHz at 90 (-1.07%, the CI
+  figure): the rounding decision at slow is marginal. The same deck with the
+  fallback's settings (reltol 3e-4, rshunt 1e12) gave 90 again, so the
+  solver settings, not the operating point, decide that side. At fast the
+  same deck's first try ran whole to code 63, as in CI (329,359 iterations,
+  1,206 CPU-s, against the fallback's 2,017).
+- Not fixed (mid-run): the NaN stop is not removed, and it moves with any
+  change of the trajectory. With the reset code in the operating point the
+  typ first try, which had run in CI, stopped at 37.0089 us (9 ns after a
+  reference crossing); its fallback ran to code 75, as in CI (591,522
+  iterations, 2,127 CPU-s). A largest step of 10 ns carried a short copy
+  past its stop but the whole trims still stopped (fast at 26.8 us, slow at
+  68.0 us); KLU instead of Sparse stopped at the same place. The fallback
+  stays.
+- Bench: hand runs of the tester's trim deck (copies from the CI run's
+  folders and decks written by the tester's own generator), typ, fast and slow,
+  schematic; doc/tester_speed.md, 'Stops of the trim's first try'.

@@ -105,3 +105,93 @@ agrees within 0.001%; Q within 0.01%, HD3 within 0.05 dB; the power differs
 by up to 0.8% because today's window is two cycles right after DONE and the
 first cut's seven. Today's settings cost 1,196 and 3,070 CPU-s here (the
 second with a stalled first try), against 5,033 and 4,705.
+
+## Stops of the trim's first try: slow (operating point) and fast (mid-run)
+
+In the CI run at 3613d3c (schematic, no mismatch) the trim's first try
+(backward Euler, reltol 1e-3, rshunt 1e10, largest step 20 ns) stopped at
+slow and at fast, and both corners took the fallback (reltol 3e-4,
+rshunt 1e12). Hand runs of the trim deck alone (ngspice-45, one thread):
+copies of the CI run folders' decks with the first try's options, then
+decks written by the tester's own generator after the change below.
+Iterations are ngspice's 'Total iterations' (on a stopped run ngspice counts
+the transient's iterations and time twice, so its 'Transient iterations'
+is not used there); CPU-s is ngspice's analysis time.
+
+| run | corner | deck | window | outcome | iterations | accepted / rejected points | CPU-s |
+|---|---|---|---|---|---|---|---|
+| s1 | slow | CI first try (code 0 in the operating point) | op | operating point failed: gmin stepping stalled at 2.3e-9, source stepping at 21.4%, transient op failed, NaN at every node | 9,847 | - | 29 |
+| s_inv | slow | as s1, code 64 held in the operating point | 3 us | ran (operating point by dynamic gmin stepping) | 6,145 | 970 / 544 | 17 |
+| f1 | fast | CI first try | 33 us | stopped at 32.0073 us, timestep 2.5e-20, 1,414 iterations on the last point | 73,889 | 12,026 / 8,211 | 231 |
+| fi1 | fast | as f1, code 64 in the operating point | 33 us | ran | 73,087 | 12,008 / 8,008 | 234 |
+| f3 | fast | as f1 with `noopiter` (op by gmin stepping alone) | 6 us | stopped at 5.01014 us; `set ngdebug`: 'node iref is nan' in the transient | 12,866 | 1,931 / 1,367 | 39 |
+| v_klu | fast | as f3, KLU | 6 us | stopped at 5.00972 us | 12,899 | 1,928 / 1,367 | 41 |
+| v_t10 | fast | as f3, largest step 10 ns | 6 us | ran | 12,864 | 2,334 / 1,354 | 37 |
+| v_t5 | fast | as f3, largest step 5 ns | 6 us | ran | 13,457 | 2,822 / 1,226 | 43 |
+| v_r3 | fast | as f3, reltol 3e-4 | 6 us | ran | 25,806 | 4,253 / 3,664 | 82 |
+| g10 | fast | generator, code 64 in the op, largest step 10 ns | 146 us | stopped at 26.81 us | 57,278 | 10,047 / 5,562 | 169 |
+| g10 | slow | as above | 146 us | operating point converged; stopped at 68.03 us | 140,683 | 26,078 / 14,162 | 450 |
+| g20 | typ | generator, code 64 in the op, largest step 20 ns (the committed deck) | 146 us | stopped at 37.0089 us | 87,483 | 14,194 / 9,674 | 259 |
+| g20 fallback | typ | as g20, reltol 3e-4, rshunt 1e12 | 146 us | ran: code 75 (CI: 75), 66 cycles, no lead glitch | 592,164 | 102,183 / 86,490 | 2,127 |
+| g20 | slow | as g20 (first try) | 146 us | ran: code 91 (CI's fallback: 90), 66 cycles, no lead glitch | 327,505 | 55,908 / 39,966 | 1,038 |
+| g20 fallback | slow | as g20, reltol 3e-4, rshunt 1e12 | 146 us | ran: code 90 (CI: 90), 66 cycles, no lead glitch | 587,387 | 101,778 / 86,268 | 2,091 |
+| g20 | fast | as g20 (first try) | 146 us | ran: code 63 (CI's fallback: 63), 66 cycles, no lead glitch | 329,359 | 54,361 / 37,633 | 1,206 |
+
+What the runs show:
+- The operating point was not the reset state. d_cosim posts no output in
+  the operating point, so the code lines read 0 there (a6 = b6 = 0 in every
+  corner's initial solution of the CI run) and the logic's reset code 64
+  reached the circuit only at 1.2 ns. At code 0 no gm1, gm3 or gm4 unit is
+  on and V2's differential mode is held only by off units, the shunts and
+  cm_ctrl; at slow the operating point did not converge (s1). With the
+  bits of the reset code inverted across d_cosim and inverted back in the
+  deck, the operating point holds code 64 and converged at slow by the
+  first method ngspice tries after the direct one (s_inv, g10 slow).
+- The mid-run stops are Newton failures, not event breakpoints: the last
+  timestep is delmin / 8 (the Newton-failure cut), 13 or 14 tries of
+  ngspice's 101 iterations end each run, XSPICE's timestep backups match
+  the rejected points (8,210 against 8,211 in f1), and no logic event lies
+  between the code change at 20.05 us and the stop at 32.0073 us. That stop
+  lies 7 ns after the reference's rising zero crossing, with comparator A's
+  stages mid-way and its output edge 27 ns later; the typ stop at 37.0089 us
+  and f3's at 5.010 us lie 9-10 ns after a crossing, after steps of 13 to
+  19 ns; g10's slow stop at 68.0345 us lies 5 ns before comparator A's
+  output edge.
+- Each stop is a NaN: a Newton iterate in which the kit's PSP103 (OSDI,
+  no voltage limiting) takes a square root of a negative number, after
+  which ngspice starts every shorter retry from the NaN iterate, so the step
+  falls to delmin. Found with a trap on invalid floating-point operations
+  preloaded into ngspice (hand diagnosis of f3 only; no such library is in
+  the project): the first invalid operation of the transient is inside
+  psp103.osdi's evaluation, with no overflow or division by zero before
+  it, and the instance nearest on the stack was the phase flip-flop's
+  clock-inverter PMOS (xdff.xp2), whose gate is ref_sq. The operating
+  point's failed direct Newton attempt makes its NaN at the same place in
+  the model (first in a cm_ctrl PMOS at typ). Sweeps of single kit devices
+  up to 1 kV (DC, and transients of four unrelated sines) gave no NaN, so
+  the bias that makes it is not known.
+- The NaN stop is not removed. A largest step of 10 or 5 ns, reltol
+  3e-4 or moving the operating point carried the short copies past their stops, but whole
+  trims stopped elsewhere (g10, g20): the stop moves with any change of the
+  trajectory. KLU stopped where Sparse did. With the committed deck the
+  tester's trim at typ therefore takes the fallback (about 259 + 2,127
+  CPU-s by these runs, against 1,009 in the CI run), while slow and fast
+  no longer do (1,038 against 1,868, and 1,206 against 2,017, with fast's
+  code 63 as in CI); fast_hot and slow_cold were not run with it.
+- At slow the first try now runs whole, but the rounding decision went the
+  other way: code 91 against the CI fallback's 90 after the same search
+  (96, 80, 88, 92, 90). By AC at QCODE 37 (the CI run's final deck with the
+  code changed), f0 is 499.34 kHz at 91 (-0.13%) and 494.65 kHz at 90
+  (-1.07%): f0 at sqrt(90 x 91) lies within the comparators' phase error of
+  the reference, and the two solver settings fall on either side. The
+  same deck with the fallback's settings gave 90, so the difference comes
+  from the solver settings (reltol 1e-3 and rshunt 1e10 against 3e-4 and
+  1e12), not from the operating point.
+- The 42% rejected points: they are the analog step control's (truncation
+  error or Newton failure; the share of each was not measured): XSPICE's
+  backups are one fewer than the rejected points, so the event side adds
+  none of its own. No cause that could be removed was found.
+- Not run: mismatch samples at fast_hot; `.nodeset` of the reset state or
+  a tighter operating point (not needed once the operating point held the
+  reset code); other d_cosim delays, bridge delays or timescales (no logic
+  or bridge event lies near any stop).
