@@ -73,9 +73,12 @@ FAST = dict(
     hd3_settle=6,
     hd3_fft=4,
     # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md;
-    # a Newton iterate that went NaN, doc/failures.md, entry 38, not removed): such
-    # a run is done again whole with reltol 3e-4 (about twice the iterations)
-    fallback=dict(options="method=gear maxord=1 reltol=3e-4 rshunt=1e12"),
+    # a Newton iterate that went NaN, doc/failures.md, entry 38, not removed). The
+    # stop moves with any change of the run, so such a run is done again whole,
+    # first with the largest step at 10 ns (about the same iterations), and if that
+    # stops too, with reltol 3e-4 and rshunt 1e12 (about twice the iterations)
+    fallback=[dict(tran="10n {t} 0 10n"),
+              dict(options="method=gear maxord=1 reltol=3e-4 rshunt=1e12", tran="10n {t} 0 20n")],
 )
 SET = REF if "--ref" in sys.argv[1:] else FAST
 
@@ -223,7 +226,7 @@ Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
 {inverters}Abr_out [da0 da1 da2 da3 da4 da5 da6 db0 db1 db2 db3 db4 db5 db6 do0 do1 do2 do3 do4 do5 do6 ddone derr]
 + [a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 o0 o1 o2 o3 o4 o5 o6 done err] d2a
 * Solver: a shunt from every node to ground (rshunt: 10 Gohm with the fast
-* settings, 1 Tohm with the first cut's and the fallback), since the off
+* settings, 1 Tohm with the first cut's and the last fallback), since the off
 * units' stacked NMOS nodes float between two off devices and the run
 * stopped with 'timestep too small' without it (doc/failures.md, entries 14
 * and 29). Backward Euler (gear, maxord = 1): with
@@ -339,13 +342,17 @@ def main():
     n_run = 2 + 8 * (ns + nv) + 1 + SET["after_done"]
 
     # 1. trim; with the fast settings a run that stalls ('timestep too small')
-    # is run again whole with the fallback solver settings
+    # is run again whole with the next fallback settings; the last try's stall
+    # ends the tester
+    tries = [None] + list(SET["fallback"] or [])
     retries = 0
-    ok = run_deck("trim", trim_deck(vvp, n_run), may_stall=SET["fallback"] is not None)
-    if not ok:
-        retries = 1
-        SET.update(SET["fallback"])
-        run_deck("trim", trim_deck(vvp, n_run))
+    for n, change in enumerate(tries):
+        if change:
+            SET.update(change)
+            retries = n
+        if run_deck("trim", trim_deck(vvp, n_run), may_stall=n + 1 < len(tries)):
+            break
+        os.replace(os.path.join(WORK, "trim.stalled"), os.path.join(WORK, f"trim.stalled{n}"))
     fig("trim_retries", retries)
     fig("cpu_trim_s", cpu())
     cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 14)
