@@ -367,7 +367,15 @@ its failing case. "Tester" figures below name the run that made them.
        variants, doc/tester_speed.md; the stall) leave the trim transient
        at about 1,200-1,300 CPU-s (97,756 points at typ, 60% of them at
        the comparators' edges): not met; a faster tester needs fewer
-       switching edges in the circuit (V2's dummy comparator, W4)
+       switching edges in the circuit (V2's dummy comparator, W4). Since
+       then: the stops are a NaN inside a Newton iterate (the kit's PSP103
+       through OSDI; ngspice retries from it), not removed, and they move
+       with any change of the run (doc/failures.md, entry 38); the trim's
+       operating point now holds the reset code 64 (it held code 0, and the
+       op failed at slow), and a stopped trim is run again first with a
+       10 ns step, then with reltol 3e-4. A dummy comparator on V2 that
+       does not switch took 22% fewer iterations but cost 8 dB of HD3
+       (entry 39): not adopted. Still not met
      - make tester-ref (doc/runs/), the CI log
    * - W4
      - V2's dummy comparator and buffer draw about 25 uA only for their

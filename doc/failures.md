@@ -611,3 +611,27 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Bench: hand runs of the tester's trim deck (copies from the CI run's
   folders and decks written by the tester's own generator), typ, fast and slow,
   schematic; doc/tester_speed.md, 'Stops of the trim's first try'.
+
+## 39. V2's dummy comparator without its switching stages: HD3 8 dB worse (top, not adopted)
+
+- Symptom: V2's dummy comparator switches at every zero crossing of V2 and
+  drives nothing; its edges are a third of the comparator edges the
+  tester's trim transient has to resolve.
+- Tried: a dummy that keeps the comparator's stages 1 and 2 exactly (the
+  same devices, diode loads and wire loads, so V2 sees the same gate and
+  Miller capacitance as V1 sees in comparator B) and leaves out stage 3,
+  the inverters, the level shifter and the output inverter, so that it
+  never switches. Hand runs (schematic, the tester's decks from the CI run
+  at 3613d3c with the top's netlist changed in a scratch folder): the trim
+  transient's first 14 us at typ took 25,164 transient iterations and
+  82 CPU-s against 30,304 and 105 CPU-s (22% less); the HD3 deck at the
+  trimmed codes gave -52.5 dBc at fast (code 63, QCODE 27) and -49.0 dBc
+  at slow_cold (code 63, QCODE 30) against -60.3 and -56.9 dBc with the
+  whole dummy comparator.
+- Cause: not separated. The dummy's switching is not neutral for the
+  distortion at OUT: the whole comparator on V2 mirrors comparator B's
+  large-signal behaviour on V1 beyond its first two stages (the copy of
+  entry 28 left out more and lost 13 dB at fast).
+- Fix: none adopted; the whole dummy comparator stays (spice/wigtrim.spice).
+  The tester keeps its cost (design review W3, W4).
+- Bench: hand runs of the tester's trim and HD3 decks (typ; fast, slow_cold).
