@@ -106,6 +106,42 @@ by up to 0.8% because today's window is two cycles right after DONE and the
 first cut's seven. Today's settings cost 1,196 and 3,070 CPU-s here (the
 second with a stalled first try), against 5,033 and 4,705.
 
+## Side by side on today's circuit: make tester-ref against the tester
+
+Today's circuit (the Q fix of doc/failures.md entries 16-18), schematic, no
+mismatch. The reference rows are `make tester-ref` at c97dc17 (records
+doc/runs/tester_ref_typ_c97dc17.txt and tester_ref_fast_hot_c97dc17.txt:
+the first cut's settings, a supply ramp, reltol 1e-4, NS = 7); the tester's
+rows are the CI run at 3613d3c (the same circuit and tester settings; the
+commits between them changed neither), before the trim's operating point
+held the reset code (entry 38). The third row is a hand run of the tester's
+trim deck from that CI run at fast_hot with the logic built with NS = 7 and
+the run lengthened to 88 cycles (reltol 1e-3, 20 ns; 376,050 iterations,
+1,328 CPU-s), to separate the settling count from the solver settings.
+
+| corner | settings | code | f0, kHz | f0 error | Q | qcode | HD3, dBc | noise, uVrms | power, mW | cycles | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | make tester-ref | 75 | 501.08 | +0.217% | 2.978 | 32 | -58.79 | 114.65 | 0.1582 | 82 | 5,297 |
+| typ | tester (CI) | 75 | 501.083 | +0.217% | 2.978 | 32 | -58.66 | 114.65 | 0.1570 | 66 | 1,166 |
+| fast_hot | make tester-ref | 94 | 516.67 | +3.334% | 2.974 | 34 | -59.47 | 114.73 | 0.1447 | 82 | 4,833 |
+| fast_hot | tester (CI) | 93 | 511.911 | +2.382% | 2.947 | 34 | -59.29 | 114.66 | 0.1437 | 66 | 1,056 |
+| fast_hot | trim deck only, NS = 7 | 93 | - | - | - | - | - | - | - | - | 1,328 (trim) |
+
+- typ: the same code and f0 within 0.001%: met.
+- fast_hot: not met. The reference settings land one code higher (94, f0
+  +3.33%) than the tester (93, +2.38%). The tester's trim with NS = 7 also
+  gives 93, so the difference is the solver's (reltol 1e-4 against 1e-3,
+  or the supply ramp), not the settling count. The decision is marginal:
+  the trim budget (doc/trim_budget.md, make large-signal with a 2 ns step
+  and reltol 1e-4) puts code 93's rounding decision 0.05% inside the edge
+  of its window (landing -0.49% against half a step of 0.54%), so a
+  numerical error of that size flips it; the budget's finer step supports
+  93. The same happened at slow in the trim-deck runs of entry 38 (code 91
+  with the reset code held in the operating point, 90 with the fallback
+  settings). So at a corner whose landing lies near the edge of its window
+  the tester's figure carries one code step (about 1% of f0) of solver
+  uncertainty; the tester does not detect it.
+
 ## Stops of the trim's first try: slow (operating point) and fast (mid-run)
 
 In the CI run at 3613d3c (schematic, no mismatch) the trim's first try
