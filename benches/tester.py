@@ -27,8 +27,6 @@ import subprocess
 import sys
 import time
 
-import numpy as np
-
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import wigbench as wb  # noqa: E402
@@ -365,11 +363,10 @@ def main():
     t_rel = float(t_rel[0])
     # the code must hold from the operating point to the release: a change
     # there means the operating point did not hold the logic's reset code
-    held = np.array([sum(int(obits[k][i] > vth) << k for k in range(7))
-                     for i in np.where(t < t_rel)[0]])
-    if not SET["ramp"] and (held.size == 0 or np.any(held != op_code())):
+    held = wm.codes_before(t, obits, vth, t_rel)
+    if not SET["ramp"] and held != {op_code()}:
         sys.exit(f"tester: the code before the release was not {op_code()} throughout "
-                 f"(seen {sorted(set(held.tolist()))}); the trim did not start from the reset state")
+                 f"(seen {sorted(held)}); the trim did not start from the reset state")
     t_done = wm.rising_edges(t, done_v, vth)
     done = int(t_done.size > 0 and done_v[-1] > vth)
     code = sum(int(obits[k][-1] > vth) << k for k in range(7))

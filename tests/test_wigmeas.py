@@ -221,6 +221,30 @@ class ReadWrdata(unittest.TestCase):
             wm.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
 
 
+class CodesBefore(unittest.TestCase):
+    def setUp(self):
+        self.t = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+        # code 64 (bit 6) held, then 96 (bits 6 and 5) from 3 us
+        self.bits = [np.zeros(5) for _ in range(7)]
+        self.bits[6] = np.full(5, 1.2)
+        self.bits[5] = np.array([0, 0, 0, 1.2, 1.2])
+
+    def test_held_and_changed(self):
+        self.assertEqual(wm.codes_before(self.t, self.bits, 0.6, 2.5e-6), {64})
+        self.assertEqual(wm.codes_before(self.t, self.bits, 0.6, 3.5e-6), {64, 96})
+        # LSB first: the bits in the other order read 1, and 1 and 3
+        self.assertEqual(wm.codes_before(self.t, self.bits[::-1], 0.6, 2.5e-6), {1})
+
+    def test_missing_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.codes_before(self.t, [], 0.6, 2e-6)
+        with self.assertRaises(wm.MeasureError):
+            wm.codes_before(self.t, self.bits, 0.6, 0.0)
+        self.bits[2][1] = np.nan
+        with self.assertRaises(wm.MeasureError):
+            wm.codes_before(self.t, self.bits, 0.6, 2e-6)
+
+
 if __name__ == "__main__":
     unittest.main()
 

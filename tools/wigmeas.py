@@ -236,6 +236,19 @@ def code_at_edges(t, clk, bits, vth, t_start, before=5e-9):
     return np.arange(1, len(codes) + 1), np.array(codes)
 
 
+def codes_before(t, bits, vth, t_end):
+    """The set of binary codes on `bits` (LSB first) at every record point
+    before t_end: a code held throughout gives one element."""
+    t = _finite("codes_before", t)[0]
+    bits = _finite("codes_before", t, *bits)[1:]
+    if not bits:
+        raise MeasureError("codes_before: no bit columns")
+    idx = np.where(t < t_end)[0]
+    if idx.size == 0:
+        raise MeasureError("codes_before: no record point before the end")
+    return {sum(int(b[i] > vth) << k for k, b in enumerate(bits)) for i in idx}
+
+
 def read_figures(path, need=()):
     """The `name = number` lines of a bench's printed output (one figure a
     line, as signoff reads them). Every name in `need` must be there."""
