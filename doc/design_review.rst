@@ -320,7 +320,7 @@ its failing case. "Tester" figures below name the run that made them.
        unit's gm alone, which gives -0.3 to -0.8%), at slow_cold comparator
        A's longer delay at 60 mV than B's at 167 mV (-1.69%, 42.6 ns). After
        the Q fix (gm2_bit, smaller cm_ctrl, larger MIM share) the tester
-       gives +0.22, -0.13, +1.33, -0.57 and +2.38% (typ, slow, fast,
+       gives +0.22, -1.07, +1.33, -0.57 and +2.38% (typ, slow, fast,
        slow_cold, fast_hot; CI run, schematic).
        Not fixed yet to the 2% aim. The budget of today's circuit
        (doc/trim_budget.md, make large-signal at today's codes; its signed
@@ -329,10 +329,15 @@ its failing case. "Tester" figures below name the run that made them.
        trim's swing (+3.50%), which falls with V1's swing. gm1 at 3/8 of the
        code during the search was proposed (systematic +1.33% at fast_hot in
        copies of the deck) and reviewed (X1 to X12 below): not built, since
-       it raises the comparator offset's share (X1). With mismatch at
-       fast_hot (make tester-mc, two seeds finished): +2.84% and +3.80%;
-       the model's 1,000 draws give a sigma of 0.44% (make trim-mc)
-     - tester.f0_err_pct every corner; make large-signal
+       it raises the comparator offset's share (X1). Over mismatch at
+       fast_hot (make tester-mc, 11 of 14 samples finished, schematic):
+       +2.08 to +3.80%, mean +2.95%, sample sigma 0.49%, mean + 3 sigma
+       4.41%, over the 4% limit at the 3-sigma point. make tester-ref puts
+       fast_hot one code higher (+3.33%) than the tester (doc/tester_speed.md):
+       the nominal decision lies 0.05% inside its window's edge. The
+       model's 1,000 draws give a sigma of 0.44% (make trim-mc)
+     - tester.f0_err_pct every corner; make large-signal; make tester-mc;
+       make tester-ref
    * - W2
      - Q 2.63 (slow) and 2.69 (fast_hot) while the Q step sets the peak gain
        to 3.0.

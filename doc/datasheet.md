@@ -221,16 +221,19 @@ resonance), 1.5 to 5 MHz 53.6 uVrms.
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.25 to 2.80% / 0.007 to 0.625% (limits 3% and above 0) | f0_step, typ, schematic (CI run, signoff/wigtrim.toml) |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.26 to 2.31% / 0.586 to 0.627% | f0_step, typ, extracted drawn core (CI run, signoff/gm3_core.toml) |
 | trimmed f0 error over 1,000 draws at fast_hot | mean -1.19%, sigma 0.44%, 3-sigma 2.52% about zero; yield 100% within 4% and within 3% (model's own nominal -1.12%, code 89) | make trim-mc (model, parameters from the model bench's fast_hot block runs; unit gm sigma 1.1%, comparator offset sigma 1.35 mV); doc/results/trim_mc.txt |
-| trimmed f0 error, tester, fast_hot | no mismatch +2.38% (code 93, Q code 34); seed 1 +2.84% (code 92, Q code 33, Q 3.02); seed 2 +3.80% (code 94, Q code 34, Q 2.96) | `make tester-mc MC_SAMPLES=6` (schematic): the nominal run and seeds 1 and 2 finished with today's settings (seeds 1 and 2 by the fallback solver settings); seeds 3 to 6 ran with solver settings since withdrawn (doc/failures.md, entry 29) and were stopped unfinished, so no record file was written |
+| trimmed f0 error, tester, fast_hot | no mismatch +2.38% (code 93, Q code 34); 11 mismatch samples: +2.08 to +3.80%, mean +2.95%, sample sigma 0.49% (codes 92 to 95); mean + 3 sigma 4.41% | `make tester-mc MC_SAMPLES=14` (schematic, the whole production sequence a sample; doc/results/tester_mc.txt): the nominal run and 11 of the 14 samples finished; samples 7, 12 and 14 were stopped unfinished to free the machine for CI; 1,222 to 2,234 CPU-s a sample |
 
-The trim's spread from mismatch at fast_hot: the model gives a sigma of
-0.44% (its mean is not the transistors': it lacks the filter's own
-large-signal shift at fast_hot, model/README.md); added to the tester's
-+2.38% without mismatch, 3 sigma reaches about +3.7%. The two tester seeds
-(+2.84% and +3.80%) are wider than the model's spread suggests. So the 4%
-limit holds in the runs made, with little room at fast_hot, and the 3%
-stretch is not met under mismatch there. The 30-seed tester run at fast_hot
-(make tester-mc) is not recorded: a seed costs 1,300 to 2,400 CPU-s.
+The trim's spread from mismatch at fast_hot: the tester over 11 mismatch
+samples (schematic) gives a mean of +2.95% and a sample sigma of 0.49%,
+every sample within the 4% limit (largest +3.80%) but mean plus 3 sigma at
+4.41%: over 4% at the 3-sigma point, and the 3% stretch is missed by 3 of
+the 11 samples. The samples' mean lies above the nominal run's +2.38%,
+because the nominal code's rounding decision lies 0.05% inside the edge of
+its window (doc/trim_budget.md) and most samples land one code higher. The
+model's 1,000 draws give a sigma of 0.44% about its own mean (its mean is
+not the transistors': it lacks the filter's own large-signal shift at
+fast_hot, model/README.md). The 30-sample run of the plan is not complete
+(11 samples), and the fast corner was not run over mismatch.
 
 In a schematic each bit is one device with m = units, which draws one
 width error for the bit (traps of the kit's mismatch models), so the
@@ -293,28 +296,29 @@ after that fix). The comparator's delay difference between a 60 mV and a
 ## 9. Limits not met and open items
 
 Every binding row of the specification is met in the CI run at every
-corner (section 5), and signoff/wigtrim.toml gave SIGNOFF PASS. What is
-open:
+corner (section 5). What is open:
 
-- The drawn core's LVS fault went uncaught in that run through a build race
-  between the two layout faults (doc/failures.md, entry 34); make layout is
-  mended, and `signoff run signoff/gm3_core.toml --only lvs,spec,faults`
-  then passed lvs and spec and caught both layout faults (lock, DRC and pex
-  were left out of that run; .ci/run was not run again).
-
-- signoff/pending: the drawn gm3 core is not yet the view of the gm3_core
-  cell in signoff/wigtrim.toml (so the whole-circuit tester and the
-  schematic f0_step use the schematic core); it is signed off on its own
-  in signoff/gm3_core.toml, extracted.
-- Trim accuracy at fast_hot: +2.38% without mismatch against the plan's
-  2% aim (design review W1: the filter's own large-signal shift at the trim
-  swing and the comparator delay difference between 60 mV and V1's
-  amplitude); +3.80% in one of two mismatch seeds (section 6).
+- signoff/pending: the drawn gm3 core is not the view of the gm3_core cell
+  in signoff/wigtrim.toml. Magic's extraction holds one device a unit and
+  costs about four times the schematic in every whole-circuit bench; its
+  merge into one device a bit (`make extract`) is one width draw a bit and
+  missed f0_step's 30 seeds at typ (doc/failures.md, entry 35). The core is
+  signed off on its own in signoff/gm3_core.toml, extracted.
+- Trim accuracy at fast_hot: +2.38% without mismatch against the plan's 2%
+  aim (design review W1: the filter's own large-signal shift at the trim's
+  swing, doc/trim_budget.md); over 11 mismatch samples +2.08 to +3.80%,
+  mean + 3 sigma 4.41% (section 6). A change that lowers V1's swing during
+  the trim (gm1 at 3/8 of the code) was reviewed and not built (design
+  review X1 to X12).
+- The tester's code at a corner whose rounding decision lies near its
+  window's edge depends on the solver settings: at fast_hot the first cut's
+  settings give code 94 (+3.33%) against the tester's 93
+  (doc/tester_speed.md).
 - The Q step moves f0 by about -0.19% a Q code (design review V6); the
   tester's f0 figures are after the Q step and include it.
-- Tester run time: 1,300 to 2,600 CPU-s a corner against the plan's 600
-  (design review W3), and the trim transient stops with 'timestep too
-  small' in some runs, which are run again whole at reltol 3e-4
-  (doc/failures.md, entry 29).
+- Tester run time above the plan's 600 CPU-s a corner (design review W3);
+  the trim transient stops in some runs on a NaN inside a Newton iterate
+  (doc/failures.md, entry 38) and is run again, first with a 10 ns step,
+  then at reltol 3e-4.
 - The model's large-signal term is not matched to the transistors' trim
   (model/README.md); model_f0 compares small-signal f0.
