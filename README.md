@@ -32,52 +32,44 @@ per corner, per block row, the model against the transistors, mismatch,
 crossings, area and the trim procedure. The table below is the tester's
 (the production sequence on the whole circuit at transistor level,
 schematic, no mismatch) in the last clean-clone CI run (`bash .ci/run` at
-commit 3613d3c: `signoff run signoff/wigtrim.toml` SIGNOFF PASS: all 20 spec items and its 3 planted faults;
-`signoff run signoff/gm3_core.toml` SIGNOFF FAIL: DRC, LVS, pex and the f0_step rows on the extracted core passed and the f0_step layout fault was caught, but the LVS layout fault went uncaught through a build race between the two faults, mended after the run (doc/failures.md, entry 34)). Limits are the
-specification's; every row is met at every corner.
+commit bd21606: `signoff run signoff/wigtrim.toml` SIGNOFF PASS: all 20 spec items and its 3 planted faults;
+`signoff run signoff/gm3_core.toml` SIGNOFF PASS: DRC, LVS, pex, the f0_step
+rows on the extracted drawn core over 30 seeds and both planted layout
+faults). Limits are the specification's; every row is met at every corner.
 
 | corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | tester CPU-s |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.157 | 1,166 |
-| slow | 90 | 66 | -1.07% | 2.94 | 37 | -57.0 dBc | 118.4 | 0.154 | 2,021 (trim run again at reltol 3e-4) |
-| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.159 | 2,162 (run again) |
-| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.152 | 1,176 |
-| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 1,056 |
+| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 3,397 (trim run three times) |
+| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.154 | 1,605 |
+| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 1,616 |
+| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 3,382 (three times) |
+| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 2,297 (twice) |
 | limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | plan: 600 |
 
-In the same run: model against transistors 0.31 to 0.89% (limit 3%), the
-logic bench 0 failures, the logic's routed flow with 16.38 ns setup and
-0.127 ns hold slack and no routing violation, comparator offset sigma
-1.35 mV, f0 steps within their limits on the schematic and on the extracted
-drawn core (30 seeds each), rail phase margin 71 to 84 degrees, start-up
-within 4.9 us, and three of the four planted faults caught with the
-layout fault caught by f0_step (its LVS entry went uncaught through a build
-race between the two layout faults, mended after the run: doc/failures.md,
-entry 34; then `signoff run signoff/gm3_core.toml --only lvs,spec,faults`
-caught both layout faults). Open: the drawn core is
-not yet the view of the gm3_core cell in the whole-circuit configuration
-(signoff/pending); trimmed f0 at fast_hot is +2.38% against the plan's 2%
-aim and up to +3.80% in the mismatch seeds run (doc/datasheet.md,
-section 6).
+Open (doc/datasheet.md, section 9): trimmed f0 at fast_hot is +2.38%
+against the plan's 2% aim, and over 11 mismatch samples there (make
+tester-mc) +2.08 to +3.80%, mean + 3 sigma 4.41%; with the first cut's
+solver settings fast_hot lands one code higher (+3.33%, make tester-ref;
+doc/tester_speed.md). The drawn core is not the view of the gm3_core cell
+in the whole-circuit configuration (signoff/pending). The trim error budget
+of today's circuit is in doc/trim_budget.md.
 
 ## Run time
 
 The tester is the critical path of CI: its trim transient (the operating
 point in reset, release, 66 reference cycles of the trim, a two-cycle power
-window: 146 us of circuit time with about 700 PSP devices and the logic in
+window: 146 us of circuit time with about 660 PSP devices and the logic in
 d_cosim) takes most of its time. The first cut's tester took 4,018 to 4,567
 CPU-s a corner (CI 76 min wall, 379 CPU-min). In the last CI run the tester
-took 1,056 to 2,162 CPU-s a corner, so the plan's 600 CPU-s is still
-missed, and the run took about 42 minutes of wall time on 8 cores (CPU total not printed: the run stopped on the fault before CI's timing lines) (target
-30 min). ngspice keeps trtol at 1 when XSPICE parts are present, and the
-runs that raised it stalled; the trim at reltol 1e-3 still stops with
-'timestep too small' in some runs (2 of 5 corners in that CI run), which
-are then run again whole at reltol 3e-4 (trim_retries = 1;
-doc/failures.md, entry 29). On the first cut's circuit the faster settings
-gave the same code and f0 as the first cut's at typ (code 75, 498.69 kHz
-both; 1,196 against 5,033 CPU-s). doc/tester_speed.md has the profile,
-every variant tried and the side-by-side figures; `make tester-ref` runs
-the first cut's settings.
+took 1,605 to 3,397 CPU-s a corner, so the plan's 600 CPU-s is missed, and
+CI took 61.5 minutes (3,690 s) of wall time and 277 CPU-min on 8 cores (target 30 min).
+A trim at the fast settings (backward Euler, reltol 1e-3, 20 ns) costs
+about 1,000-1,600 CPU-s; in some runs it stops with 'timestep too small' on
+a NaN inside a Newton iterate (the kit's PSP103 through OSDI;
+doc/failures.md, entry 38), and is then run again whole, first with a
+10 ns step, then at reltol 3e-4 (trim_retries); in that run typ and
+slow_cold needed all three tries. doc/tester_speed.md has the profile,
+every variant tried and the side-by-side figures of `make tester-ref`.
 
 ## Set-up and test
 

@@ -118,10 +118,16 @@ circuit at transistor level, with rtl/trim_sar.sv in ngspice's d_cosim.
 
 ## 5. Results per corner
 
-The CI run: `bash .ci/run` in a clean clone of commit 3613d3c with an
-empty HOME on 8 cores (about 42 minutes of wall time), which runs `signoff run` on
-signoff/wigtrim.toml (every row of the specification; SIGNOFF PASS: all 20 spec items and its 3 planted faults) and on
-signoff/gm3_core.toml (the drawn core; SIGNOFF FAIL: DRC, LVS, pex and the f0_step rows on the extracted core passed and the f0_step layout fault was caught, but the LVS layout fault went uncaught through a build race between the two faults, mended after the run (doc/failures.md, entry 34)).
+The CI run: `bash .ci/run` in a clean clone of commit bd21606 with an
+empty HOME on 8 cores (3,690 s of wall time, 277 CPU-min), which runs
+`signoff run` on signoff/wigtrim.toml (every row of the specification;
+SIGNOFF PASS: all 20 spec items and its 3 planted faults) and on
+signoff/gm3_core.toml (the drawn core; SIGNOFF PASS: DRC, LVS, pex, the
+f0_step rows on the extracted core over 30 seeds, both layout faults
+caught). Sections 5.2 and 5.3 quote the run at 3613d3c; a diff of
+doc/results/signoff_values.md between the two runs shows the same block and
+model rows to the digits those sections give (f0_step's deck changed with
+the same figures, doc/failures.md entry 36); only the tester's rows moved.
 
 ### 5.1 Whole circuit, schematic (tester; CI run)
 
@@ -134,17 +140,20 @@ after DONE (the code held, the 60 mV reference still applied).
 
 | corner | code | cycles to DONE | f0, kHz | f0 error | Q code | Q | peak gain | HD3, dBc | noise, uVrms | power, mW | tester CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | 501.08 | +0.22% | 32 | 2.98 | 3.01 | -58.7 | 114.7 | 0.157 | 1,166 |
-| slow | 90 | 66 | 494.65 | -1.07% | 37 | 2.94 | 3.00 | -57.0 | 118.4 | 0.154 | 2,021 (fallback) |
-| fast | 63 | 66 | 506.63 | +1.33% | 27 | 3.02 | 3.04 | -60.3 | 112.6 | 0.159 | 2,162 (fallback) |
-| slow_cold | 63 | 66 | 497.16 | -0.57% | 30 | 2.93 | 2.96 | -56.9 | 114.1 | 0.152 | 1,176 |
-| fast_hot | 93 | 66 | 511.91 | +2.38% | 34 | 2.95 | 2.98 | -59.3 | 114.7 | 0.144 | 1,056 |
+| typ | 75 | 66 | 501.08 | +0.22% | 32 | 2.98 | 3.01 | -58.7 | 114.7 | 0.158 | 3,397 (three tries) |
+| slow | 91 | 66 | 499.34 | -0.13% | 37 | 2.97 | 3.03 | -57.0 | 118.5 | 0.154 | 1,605 |
+| fast | 63 | 66 | 506.63 | +1.33% | 27 | 3.02 | 3.04 | -60.3 | 112.6 | 0.158 | 1,616 |
+| slow_cold | 63 | 66 | 497.16 | -0.57% | 30 | 2.93 | 2.96 | -56.9 | 114.1 | 0.153 | 3,382 (three tries) |
+| fast_hot | 93 | 66 | 511.91 | +2.38% | 34 | 2.95 | 2.98 | -59.3 | 114.7 | 0.144 | 2,297 (two tries) |
 | limit | 40 to 127 | at most 96 | | within 4% (stretch 3%) | | 2.7 to 3.3 | | at most -36 (stretch -45) | at most 150 | at most 0.3 (typ) | |
 
 DONE rose without ERR at every corner; the phase flip-flop changed only
-just after reference edges (lead_glitches 0). "fallback": the trim's
-transient stopped with 'timestep too small' at reltol 1e-3 and was run
-again whole at 3e-4 (doc/failures.md, entry 29). Every figure of the
+just after reference edges (lead_glitches 0). "tries": the trim's
+transient stopped with 'timestep too small' (a NaN inside a Newton iterate,
+doc/failures.md, entry 38) and was run again whole, first with a 10 ns
+step, then at reltol 3e-4. slow lands on code 91 (-0.13%) where the run at
+3613d3c landed on 90 (-1.07%): since then the trim's operating point holds
+the reset code, and that corner's rounding decision is marginal. Every figure of the
 specification at every corner, as signoff read them, is in
 doc/results/signoff_values.md (generated from the same run).
 
