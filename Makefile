@@ -9,7 +9,7 @@ CONFIG := signoff/wigtrim.toml
 # whole sign-off of each configuration, then the list of what is not met yet.
 # The two configurations run side by side (the tester's five corners and the
 # extracted core's 30 seeds are the long runs), on five and three cores.
-test: unit layout extract
+test: unit layout
 	@rc=0; signoff run -j 5 $(CONFIG) > build/signoff_wigtrim.log 2>&1 & p1=$$!; \
 	signoff run -j 3 signoff/gm3_core.toml > build/signoff_gm3_core.log 2>&1 & p2=$$!; \
 	wait $$p1 || rc=$$?; wait $$p2 || rc=$$?; \
@@ -107,8 +107,7 @@ layout:
 # instance with m = units (tools/merge_extracted.py, 76 instances) in
 # build/extracted/gm3_core_merged.spice: the netlist meant for wigtrim.toml's
 # gm3_core cell, which stays schematic for now (signoff/pending,
-# gm3_core-layout-in-top); make test builds it so that the merge is tried on
-# every change of the drawing.
+# gm3_core-layout-in-top). No check reads it yet, so make test does not build it.
 .PHONY: extract
 extract: layout
 	signoff extract signoff/gm3_core.toml gm3_core

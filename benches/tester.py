@@ -369,7 +369,7 @@ def main():
                  f"(seen {sorted(held)}); the trim did not start from the reset state")
     t_done = wm.rising_edges(t, done_v, vth)
     done = int(t_done.size > 0 and done_v[-1] > vth)
-    code = sum(int(obits[k][-1] > vth) << k for k in range(7))
+    code = wm.code_of(obits, -1, vth)
     err = int(err_v[-1] > vth)
     # the phase flip-flop may change only just after a rising reference edge
     glitches = wm.changes_off_edge(t, cols[13], ref, vth, LEAD_WINDOW)

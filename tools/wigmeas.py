@@ -217,6 +217,11 @@ def changes_off_edge(t, y, clk, vth, window):
     return int(np.count_nonzero((k < 0) | (late > window)))
 
 
+def code_of(bits, i, vth):
+    """The binary code on `bits` (LSB first) at record point i."""
+    return sum(int(b[i] > vth) << k for k, b in enumerate(bits))
+
+
 def code_at_edges(t, clk, bits, vth, t_start, before=5e-9):
     """The binary code on `bits` (LSB first) sampled `before` seconds ahead of
     each rising clk edge after t_start: the code in use when that edge came.
@@ -232,7 +237,7 @@ def code_at_edges(t, clk, bits, vth, t_start, before=5e-9):
     codes = []
     for e in edges:
         i = max(int(np.searchsorted(t, e - before)) - 1, 0)
-        codes.append(sum(int(b[i] > vth) << k for k, b in enumerate(bits)))
+        codes.append(code_of(bits, i, vth))
     return np.arange(1, len(codes) + 1), np.array(codes)
 
 
@@ -246,7 +251,7 @@ def codes_before(t, bits, vth, t_end):
     idx = np.where(t < t_end)[0]
     if idx.size == 0:
         raise MeasureError("codes_before: no record point before the end")
-    return {sum(int(b[i] > vth) << k for k, b in enumerate(bits)) for i in idx}
+    return {code_of(bits, i, vth) for i in idx}
 
 
 def read_figures(path, need=()):
