@@ -29,6 +29,7 @@ import time
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
+import numpy as np  # noqa: E402
 import wigbench as wb  # noqa: E402
 import wigmeas as wm  # noqa: E402
 
@@ -243,13 +244,13 @@ Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
 * from that iterate, so no retry converges and the step falls to delmin; the
 * message names nothing because the NaN test records no node (doc/failures.md,
 * entry 38). A largest step of 10 ns did not prevent it.
-.save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead)
+.save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead) v(xtop.vddt) v(xtop.out_sq)
 .options {SET["options"]}
 .control
 tran {SET["tran"].format(t=t_end)}
 rusage all
 let idd = -1 * i(Vdd)
-wrdata trim.dat v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) idd v(lead)
+wrdata trim.dat v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) idd v(lead) v(xtop.vddt) v(xtop.out_sq)
 .endc
 .end
 """
@@ -320,6 +321,26 @@ def cpu(total=False):
     return delta
 
 
+RIPPLE_WINDOW = (20e-9, 80e-9)   # before and after a comparator edge, s
+
+
+def vddt_ripple(t, vddt, ref_sq, out_sq, vth, t_rel):
+    """VDDT's peak-to-peak in a window around each edge (both directions)
+    of comparator A (ref_sq) and comparator B (out_sq) from the release to
+    the end of the record: the largest over A's and over B's edges, and the
+    median over all, in mV. A's rising edges are also the logic's clock,
+    where the code (the arrays' load on the rail) changes at decisions."""
+    b, a = RIPPLE_WINDOW
+    def edges(y):
+        e = np.concatenate((wm.rising_edges(t, y, vth), wm.rising_edges(t, -y, -vth)))
+        return np.sort(e[(e > t_rel) & (e < t[-1] - a)])
+    ra = wm.edge_ripple(t, vddt, edges(ref_sq), b, a) * 1e3
+    rb = wm.edge_ripple(t, vddt, edges(out_sq), b, a) * 1e3
+    fig("vddt_ripple_a_mv", float(ra.max()))
+    fig("vddt_ripple_b_mv", float(rb.max()))
+    fig("vddt_ripple_median_mv", float(np.median(np.concatenate((ra, rb)))))
+
+
 def read_ac(n):
     f, g = wm.read_wrdata(os.path.join(WORK, f"ac{n}.dat"), 2)
     return wm.f0_q_from_ac(f, g)
@@ -353,7 +374,7 @@ def main():
         os.replace(os.path.join(WORK, "trim.stalled"), os.path.join(WORK, f"trim.stalled{n}"))
     fig("trim_retries", retries)
     fig("cpu_trim_s", cpu())
-    cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 14)
+    cols = wm.read_wrdata(os.path.join(WORK, "trim.dat"), 16)
     t, ref, rst, done_v, err_v = cols[0:5]
     obits, idd = cols[5:12], cols[12]
     vth = VDD / 2
@@ -390,6 +411,7 @@ def main():
         sys.exit("tester: too few reference cycles after DONE for the power window")
     pw = wm.mean_power(t, idd, VDD, float(after[0]), float(after[-1]))
     fig("power_mw", pw * 1e3)
+    vddt_ripple(t, cols[14], ref, cols[15], vth, t_rel)
 
     # 2. two-point Q step at the trimmed code
     run_deck("qstep", ac_deck(code, QSTEP))

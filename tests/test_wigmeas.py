@@ -206,6 +206,38 @@ class OffEdge(unittest.TestCase):
             wm.changes_off_edge(t, q, clk, 0.6, 5e-9)
 
 
+class EdgeRipple(unittest.TestCase):
+    """A 1.0 V rail with a 20 mV dip 30 ns after 1 us and a 5 mV bump at 3 us."""
+    t = np.linspace(0, 4e-6, 4001)
+    v = (1.0 - 0.020 * np.exp(-((t - 1.03e-6) / 5e-9) ** 2)
+         + 0.005 * np.exp(-((t - 3.01e-6) / 5e-9) ** 2))
+
+    def test_known_both_orders(self):
+        r = wm.edge_ripple(self.t, self.v, [1e-6, 3e-6], 20e-9, 50e-9)
+        self.assertAlmostEqual(r[0] * 1e3, 20.0, delta=0.2)
+        self.assertAlmostEqual(r[1] * 1e3, 5.0, delta=0.1)
+        r = wm.edge_ripple(self.t, self.v, [3e-6, 1e-6], 20e-9, 50e-9)
+        self.assertAlmostEqual(r[0] * 1e3, 5.0, delta=0.1)
+        self.assertAlmostEqual(r[1] * 1e3, 20.0, delta=0.2)
+
+    def test_window_misses_dip(self):
+        # the dip lies 30 ns after the edge: a window ending 5 ns after it sees its flank only
+        r = wm.edge_ripple(self.t, self.v, [1e-6], 20e-9, 5e-9)
+        self.assertLess(r[0] * 1e3, 3.0)
+
+    def test_missing_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_ripple(self.t, self.v, [], 20e-9, 50e-9)
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_ripple(self.t, self.v, [3.99e-6], 20e-9, 50e-9)
+        v = self.v.copy()
+        v[5] = np.nan
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_ripple(self.t, v, [1e-6], 20e-9, 50e-9)
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_ripple(self.t, self.v, [1e-6], 20e-9, 0)
+
+
 class ReadWrdata(unittest.TestCase):
     def test_good(self):
         x, y1, y2 = wm.read_wrdata(os.path.join(CASES, "good_wrdata.txt"), 3)

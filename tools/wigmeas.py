@@ -217,6 +217,32 @@ def changes_off_edge(t, y, clk, vth, window):
     return int(np.count_nonzero((k < 0) | (late > window)))
 
 
+def edge_ripple(t, v, edges, before, after):
+    """Peak-to-peak of v in the window [e - before, e + after] around each
+    edge time e (a supply's ripple at a comparator's edges): max(v) - min(v)
+    over the record points in the window and v interpolated at its two ends.
+    Returns one value an edge, in the edges' order. A window that leaves the
+    record fails."""
+    t, v = _finite("edge_ripple", t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge_ripple: no edges, or edges garbled")
+    if before < 0 or after <= 0:
+        raise MeasureError("edge_ripple: the window must have a positive length after the edge")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("edge_ripple: time not increasing")
+    out = []
+    for e in edges:
+        a, b = e - before, e + after
+        if a < t[0] or b > t[-1]:
+            raise MeasureError(f"edge_ripple: the window at {e:.6g} s leaves the record")
+        inside = v[(t > a) & (t < b)]
+        ends = np.interp([a, b], t, v)
+        w = np.concatenate((inside, ends))
+        out.append(float(w.max() - w.min()))
+    return np.array(out)
+
+
 def code_of(bits, i, vth):
     """The binary code on `bits` (LSB first) at record point i."""
     return sum(int(b[i] > vth) << k for k, b in enumerate(bits))
