@@ -579,3 +579,75 @@ comparator offset) before the plan is taken.
      - note
      - to be written with the change
      - doc, model (when built)
+
+Findings of the review after the third landing (Y1 to Y5)
+---------------------------------------------------------
+
+The failing cases are those of the review of main at 2f11f56 (tester
+stalls and cost, the drawn core outside the top, CI's CPU time, the
+comparators' edges on the rail). Each row says what was run for it and
+what is still missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - sev.
+     - fix, or the reason for none
+     - run that covers it
+   * - Y1
+     - The trim stops with 'timestep too small' at typ (37.0089 us, every
+       run), and at other corners in some runs
+     - serious
+     - Traced, not fixed: in the step attempted from 37.0089 to 37.0289 us
+       Newton threw comparator A's level-shifter node to 18.8 V and the
+       flip-flop's latch nodes to about 1e7 V, where PSP103 (OSDI, no
+       voltage limiting) returned NaN (doc/failures.md, entry 40). Two
+       bench changes (dense breakpoints at A's edges, a 5 ns largest step)
+       ran a 60 us copy past the stop but were not run over whole trims;
+       breakpoints at the crossings alone stopped earlier. The retries
+       stay, so trim_retries is not 0 at every corner; make tester-mc
+       MC_SAMPLES=10 was not run
+     - hand runs of the trim deck at typ (doc/tester_speed.md); tester
+       in CI (trim_retries a corner)
+   * - Y2
+     - About 6.8 CPU-s a microsecond over 146 us; tester 1,150 CPU-s a
+       clean corner against 600
+     - serious
+     - Not met. The HD3 record's length was weighed from the typ record
+       (doc/tester_speed.md): 6 + 4 cycles kept, since shorter records
+       move HD3 by 0.1 to 7 dB. The settling count a decision at the
+       flip-flop's output, codes 64 and 127, five corners, is being
+       measured; rtl/trim_sar.sv keeps NS = 5 for every decision until
+       that record and a review of the changed sequence exist. The trim
+       was not profiled on a clean run
+     - tester in CI (cpu_trim_s, cpu_hd3_s)
+   * - Y3
+     - The drawn core is not the top's view
+     - serious
+     - Done: wigtrim.toml's gm3_core cell carries the layout and the
+       extraction with each bit's exact parallel units merged into
+       instances of at most 8 units (186 instances); f0_step's 30 seeds
+       at typ on it: max step 2.25-2.34%, min step 0.48-0.62%. A group of
+       8 draws one width error for 8 units, so the 63 -> 64 step carries
+       about 2.8 times the drawn core's width-error spread; whole-circuit
+       mismatch figures on this view say so. The pending row is removed
+     - f0_step (CI, 30 seeds at typ); doc/gm3_core_layout.md
+   * - Y4
+     - CI 199 CPU-min against 150
+     - serious
+     - Not met: with the drawn core's view every whole-circuit bench costs
+       more (filter_ac 87 against 64 CPU-s at typ), and the trim's
+       retries stay. .ci/run prints its CPU time; the figure of the last
+       run is in the README
+     - .ci/run (times)
+   * - Y5
+     - VDDT's ripple at the comparator edges is not measured in the whole
+       circuit
+     - minor
+     - The tester prints VDDT's peak-to-peak from 20 ns before to 80 ns
+       after each edge of comparator A and of comparator B during the
+       trim (largest over each comparator's edges, and the median); five
+       corners in CI
+     - tester (vddt_ripple_a_mv, vddt_ripple_b_mv, vddt_ripple_median_mv)

@@ -641,3 +641,59 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: none adopted; the whole dummy comparator stays (spice/wigtrim.spice).
   The tester keeps its cost (design review W3, W4).
 - Bench: hand runs of the tester's trim and HD3 decks (typ; fast, slow_cold).
+
+## 40. The trim's NaN stop at 37.0089 us (typ): Newton iterates thrown to 1e7 V inside the latches (tester, simulation, not fixed)
+
+- Symptom: the tester's trim at typ stops at 37.0089 us with 'timestep
+  too small ... cause unrecorded' on its first try (reltol 1e-3, rshunt
+  1e10, largest step 20 ns), the same instant in every run of the deck
+  (`signoff sim signoff/wigtrim.toml tester --corner typ` at 2f11f56,
+  schematic; its 10 ns retry stopped at 27.0199 us and the reltol 3e-4
+  retry ran to code 75: trim 2,515 CPU-s, tester 2,699 CPU-s).
+- Found by: hand runs of that trim deck (copied from the run folder, first
+  try's settings) with a preloaded shim that wraps each OSDI model's
+  evaluation and prints the instance and the voltages of its nodes in
+  every iterate where a terminal lies beyond 3 V, or where the model
+  returns a non-finite residual (hand diagnosis only; no such shim is in
+  the project). The step that failed was the one attempted from 37.0089
+  to 37.0289 us, 20 ns, the largest allowed, across the start of
+  comparator A's edge after the reference's falling zero crossing at
+  37.0 us. In its first iterates Newton threw comparator A's level-shifter
+  node lb (drain of XNL1 and XPL1, gate of the output inverter) to 18.8 V
+  and the phase flip-flop's internal nodes to -11.8 to +8.3 V; later
+  iterates of the same step reached thousands of volts and then
+  -3.7e7 V at the source of the flip-flop's xn9 (its internal gate
+  4.7e9 V), where PSP103 returned the first non-finite residual. From there
+  the NaN spread to every node (the V2 dummy comparator, the buffer, and
+  ngspice's 'node iref is nan' of entry 38). The IREF node was beyond 3 V
+  (-455 V) only in the operating point's direct Newton attempt, which the
+  gmin stepping then replaced; it is not in the transient's stop.
+- Cause: nodes of a few fF inside positive-feedback latches (the
+  comparator's cross-coupled level shifter, the kit flip-flop's master and
+  slave latches) linearised over a long step: their capacitive companion
+  conductance (C/h, about 1e-7 S at 20 ns) is far smaller than the latch
+  loop's conductances near its trip point, so the Newton update of those
+  nodes is unbounded. The kit's PSP103 through OSDI has no voltage
+  limiting of the iterate (SPICE's own MOS models limit each iterate's
+  change of Vgs and Vds), and ngspice starts the shorter retry from the
+  last iterate, so an iterate that reached NaN is never left (entry 38).
+  Runaway iterates that stay finite are common and harmless: in the runs
+  below the flip-flop's nodes went beyond 3 V (up to 13 V) at several steps
+  between 3 and 10 us, and the rejected step recovered.
+- Tried (hand runs of the same deck to 60 us, typ, schematic): breakpoints
+  at the reference's zero crossings and peaks (a PULSE source with no
+  load on the circuit): the stop came earlier, at 5.03 us (NaN in the
+  flip-flop's xp5-xp7 at 4.7e6 V). Breakpoints every 10 ns from each zero
+  crossing to 70 ns after it: ran to 60 us (485 CPU-s, 135,738
+  iterations; the first try to 37 us took 259 CPU-s); largest step 5 ns:
+  ran to 60 us (467 CPU-s, 130,635 iterations). Neither was run over a
+  whole trim, and a 10 ns largest step had carried short copies past their
+  stops but stopped elsewhere in whole trims (entry 38), so neither is
+  shown to remove the stop; both cost about 10% more a microsecond.
+- Fix: none yet. The tester keeps its retries (trim_retries), which the
+  plan rejects as a fix. Candidates: the phase sample taken by a flip-flop
+  inside the logic (the kit cell leaves the analog transient; a change of
+  the top's blocks, reviewed first); a bounded step only around the edges
+  of both comparators (B's edges are not known in advance).
+- Bench: the tester's trim deck, hand runs (typ), doc/tester_speed.md,
+  'The traced stop at typ'.

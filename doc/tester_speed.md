@@ -231,3 +231,40 @@ What the runs show:
   a tighter operating point (not needed once the operating point held the
   reset code); other d_cosim delays, bridge delays or timescales (no logic
   or bridge event lies near any stop).
+
+## The traced stop at typ
+
+Hand runs of the trim deck of `signoff sim signoff/wigtrim.toml tester
+--corner typ` at 2f11f56 (schematic, no mismatch; first try's settings:
+backward Euler, reltol 1e-3, rshunt 1e10, largest step 20 ns unless
+said), run to 60 us, with a preloaded shim that printed each OSDI
+evaluation whose terminals lay beyond 3 V or whose residual was not
+finite (hand diagnosis; the shim is not in the project). CPU-s is
+ngspice's analysis time on a machine shared with other runs.
+
+| run | change to the deck | outcome | iterations | CPU-s |
+|---|---|---|---|---|
+| s0 | none | stopped at 37.0089 us (as in CI): NaN first in the flip-flop's xn9, its source at -3.7e7 V | - | about 259 to the stop |
+| e1 | breakpoints at the reference's zero crossings and peaks | stopped at 5.03 us, NaN in the flip-flop (xp5-xp7 at 4.7e6 V) | - | - |
+| e2 | breakpoints every 10 ns from each zero crossing to 70 ns after it | ran to 60 us; runaway iterates up to 13 V in the flip-flop, recovered | 135,738 | 485 |
+| e3 | largest step 5 ns | ran to 60 us; runaway iterates up to 3.9 V, recovered | 130,635 | 467 |
+
+doc/failures.md, entry 40, has the cause (latch nodes of a few fF
+linearised over a long step; no voltage limiting in PSP103 through OSDI).
+e2 and e3 were not run over a whole trim, so neither is shown to remove
+the stop; both cost about 10% more a microsecond than the first try.
+
+## The HD3 record's length against its accuracy
+
+From the HD3 record of the same typ run (6 settling cycles and 4 in the
+FFT at f0 = 501.08 kHz, QCODE 32, schematic): a shorter run is the same
+trajectory cut earlier, so HD3 of each shorter record was taken from its
+prefix (wigmeas.harmonic_dbc over its last n cycles).
+
+| settle + FFT cycles | 2 + 2 | 3 + 2 | 4 + 2 | 4 + 4 | 5 + 2 | 6 + 2 | 6 + 4 (the tester's) |
+|---|---|---|---|---|---|---|---|
+| HD3, dBc | -48.57 | -54.03 | -56.87 | -57.69 | -58.10 | -58.57 | -58.66 |
+
+HD3 converges slowly with the settling time (the start's decaying
+response leaks into the FFT), and 6 + 2 cycles would save about a fifth of
+the HD3 deck's 144-157 CPU-s for 0.1 dB. The record stays at 6 + 4.
