@@ -697,3 +697,19 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   of both comparators (B's edges are not known in advance).
 - Bench: the tester's trim deck, hand runs (typ), doc/tester_speed.md,
   'The traced stop at typ'.
+
+## 41. startup stopped at three corners with the drawn core's grouped extraction in the top (startup, not fixed)
+
+- Symptom: with wigtrim.toml's gm3_core cell on the drawn core's
+  extraction merged into instances of at most 8 units, the clean-clone CI
+  run stopped the startup bench (supply ramp, whole analog top) with
+  'timestep too small ... trouble with node "iref"' at fast (15.0 us),
+  fast_hot (16.9 us) and slow_cold (71.7 us); the row startup gave no
+  value there. The tester (with its retries), f0_step's 30 seeds and every
+  other row passed on that view in the same run.
+- Cause: not traced. The message names iref, where ngspice noticed the
+  failure; entry 40 shows that such a stop's first NaN can lie elsewhere.
+- Fix: none yet; the layout key was taken off wigtrim.toml's gm3_core cell
+  again, and the pending row gm3_core-layout-in-top is back.
+- Bench: startup in the CI run of that view (schematic with the extracted
+  gm3 core).
