@@ -50,16 +50,9 @@ Open (doc/datasheet.md, section 9): trimmed f0 at fast_hot is +2.38%
 against the plan's 2% aim, and over 11 mismatch samples there (make
 tester-mc) +2.08 to +3.80%, mean + 3 sigma 4.41%; with the first cut's
 solver settings fast_hot lands one code higher (+3.33%, make tester-ref;
-doc/tester_speed.md). The trim error budget of today's circuit is in
-doc/trim_budget.md.
-
-Since the run above, the whole-circuit configuration simulates the drawn
-gm3 core: its cell carries the layout, and every whole-circuit bench reads
-Magic's extraction with each bit's parallel units grouped into instances of
-at most 8 units (`make extract`; doc/gm3_core_layout.md). On that view at
-typ, f0_step's 30 seeds give a largest step of 2.25 to 2.34% and a smallest
-of 0.48 to 0.62% (`signoff sim signoff/wigtrim.toml f0_step --corner typ
---samples 30`); the tester has not been run on it yet.
+doc/tester_speed.md). The drawn core is not the view of the gm3_core cell
+in the whole-circuit configuration (signoff/pending). The trim error budget
+of today's circuit is in doc/trim_budget.md.
 
 ## Run time
 
@@ -88,8 +81,7 @@ make test                # what CI runs: measurement tests, signoff run, pending
 `make sim BENCH=startup CORNER=slow_cold` runs one bench at one corner.
 Other targets: `make model` (the model bench at five corners), `make logic`
 (the trim logic's Icarus bench), `make flow` (OpenROAD flow of trim_sar),
-`make layout` (the drawn gm3 core's GDS), `make extract` (its extraction,
-unmerged and grouped by 8), `make trim-mc` (the model's trim
+`make layout` (the drawn gm3 core's GDS), `make trim-mc` (the model's trim
 over 1,000 mismatch draws), `make tester-mc` (the tester over mismatch
 samples), `make crossings` (each block's shortest bench at the crossing
 corners), the trim budget's `make large-signal`, `gm-swing`, `nqs`,

@@ -507,18 +507,12 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   narrowly (the same command on the schematic: 2.25 to 2.80, and 0.007 to
   0.625); Magic's unmerged extraction, one draw a unit, gives 2.308 to 2.385
   and 0.638 to 0.665 over 30 seeds (signoff/gm3_core.toml).
-- Fix: the exact parallel units are merged into groups of at most 8 units
-  an instance (`tools/merge_extracted.py --max-units 8`, 186 instances), so
-  the 64-unit bit draws 8 times: the 63 -> 64 step's width-error spread is
-  about 2.8 times the drawn core's against 6.6 times merged into one. With
-  it as wigtrim.toml's gm3_core view, f0_step's 30 seeds at typ gave
-  max_step_pct 2.25 to 2.34 and min_step_pct 0.48 to 0.62 (both met; the
-  63 -> 64 step 0.89 to 1.95%), at 9.9 CPU-s a seed; filter_ac 87 CPU-s
-  against 64 on the schematic in the same batch. The unmerged extraction in
-  the whole circuit is faithful but about four times dearer (filter_ac at
-  typ: 246 CPU-s against 61 merged and 55 schematic, same f0 and Q).
-- Bench: f0_step (signoff sim at typ, 30 seeds, merged extraction, grouped
-  by 8, and schematic); filter_ac and node_cap at typ on the views.
+- Fix: none yet. The layout key stays off wigtrim.toml's gm3_core cell
+  (signoff/pending, gm3_core-layout-in-top). The unmerged extraction in the
+  whole circuit is faithful but about four times dearer (filter_ac at typ:
+  246 CPU-s against 61 merged and 55 schematic, same f0 and Q as merged).
+- Bench: f0_step (signoff sim at typ, 30 seeds, merged extraction and
+  schematic); filter_ac and node_cap at typ on the three views.
 
 ## 36. f0_step's narrow AC sweep read f0 0.07% off the full sweep's (f0_step)
 
