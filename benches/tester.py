@@ -332,8 +332,8 @@ def vddt_ripple(t, vddt, ref_sq, out_sq, vth, t_rel):
     where the code (the arrays' load on the rail) changes at decisions."""
     b, a = RIPPLE_WINDOW
     def edges(y):
-        e = np.concatenate((wm.rising_edges(t, y, vth), wm.rising_edges(t, -y, -vth)))
-        return np.sort(e[(e > t_rel) & (e < t[-1] - a)])
+        e = wm.crossings(t, y, vth)
+        return e[(e > t_rel) & (e < t[-1] - a)]
     ra = wm.edge_ripple(t, vddt, edges(ref_sq), b, a) * 1e3
     rb = wm.edge_ripple(t, vddt, edges(out_sq), b, a) * 1e3
     fig("vddt_ripple_a_mv", float(ra.max()))

@@ -617,11 +617,14 @@ what is still missed.
      - serious
      - Not met. The HD3 record's length was weighed from the typ record
        (doc/tester_speed.md): 6 + 4 cycles kept, since shorter records
-       move HD3 by 0.1 to 7 dB. The settling count a decision at the
-       flip-flop's output, codes 64 and 127, five corners, is being
-       measured; rtl/trim_sar.sv keeps NS = 5 for every decision until
-       that record and a review of the changed sequence exist. The trim
-       was not profiled on a clean run
+       move HD3 by 0.1 to 10 dB. The settling count a decision at the
+       flip-flop's output was measured with a first bench (settling_lead,
+       branch h_settle, not merged): its counts cannot be trusted (a
+       lagging segment's last edge already sees the next step; the
+       tolerance was taken where the phase is flat; seven-cycle segments
+       resolve at most five; typ stopped, fast_hot was not run), so
+       rtl/trim_sar.sv keeps NS = 5 for every decision. The trim was not
+       profiled on a clean run
      - tester in CI (cpu_trim_s, cpu_hd3_s)
    * - Y3
      - The drawn core is not the top's view

@@ -206,6 +206,20 @@ class OffEdge(unittest.TestCase):
             wm.changes_off_edge(t, q, clk, 0.6, 5e-9)
 
 
+class Crossings(unittest.TestCase):
+    def test_both_directions_sorted(self):
+        t = np.linspace(0, 2e-6, 2001)
+        y = np.sin(2 * np.pi * 1e6 * t + 0.1)
+        c = wm.crossings(t, y, 0.0)
+        want = (np.arange(1, 5) * np.pi - 0.1) / (2 * np.pi * 1e6)
+        self.assertEqual(c.size, 4)
+        self.assertTrue(np.allclose(c, want, atol=1e-10))
+
+    def test_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
 class EdgeRipple(unittest.TestCase):
     """A 1.0 V rail with a 20 mV dip 30 ns after 1 us and a 5 mV bump at 3 us."""
     t = np.linspace(0, 4e-6, 4001)
@@ -221,7 +235,7 @@ class EdgeRipple(unittest.TestCase):
         self.assertAlmostEqual(r[1] * 1e3, 20.0, delta=0.2)
 
     def test_window_misses_dip(self):
-        # the dip lies 30 ns after the edge: a window ending 5 ns after it sees its flank only
+        # the dip lies 30 ns after the edge: a window ending 5 ns after it sees almost none of it
         r = wm.edge_ripple(self.t, self.v, [1e-6], 20e-9, 5e-9)
         self.assertLess(r[0] * 1e3, 3.0)
 

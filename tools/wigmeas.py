@@ -192,6 +192,11 @@ def rising_edges(t, y, vth):
     return t[k] + (vth - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
 
 
+def crossings(t, y, vth):
+    """Times where y crosses vth either way, sorted, linearly interpolated."""
+    return np.sort(np.concatenate((rising_edges(t, y, vth), rising_edges(t, -y, -vth))))
+
+
 def cycles_between(t, clk, vth, t_start, t_end):
     """Reference cycles from t_start to t_end: the clock's rising edges in
     (t_start, t_end]."""
@@ -208,7 +213,7 @@ def changes_off_edge(t, y, clk, vth, window):
     t, y, clk = _finite("changes_off_edge", t, y, clk)
     if window <= 0:
         raise MeasureError("changes_off_edge: window must be positive")
-    ev = np.sort(np.concatenate((rising_edges(t, y, vth), rising_edges(t, -y, -vth))))
+    ev = crossings(t, y, vth)
     edges = rising_edges(t, clk, vth)
     if ev.size == 0:
         return 0

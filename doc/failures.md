@@ -696,7 +696,7 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 
 - Symptom: with wigtrim.toml's gm3_core cell on the drawn core's
   extraction merged into instances of at most 8 units, the clean-clone CI
-  run stopped the startup bench (supply ramp, whole analog top) with
+  run at 17a1a35 stopped the startup bench (supply ramp, whole analog top) with
   'timestep too small ... trouble with node "iref"' at fast (15.0 us),
   fast_hot (16.9 us) and slow_cold (71.7 us); the row startup gave no
   value there. The tester (with its retries), f0_step's 30 seeds and every
