@@ -29,47 +29,61 @@ the 6-bit Q code from the peak gain (two-point step).
 
 The datasheet, doc/datasheet.md, has every figure with its run and view:
 per corner, per block row, the model against the transistors, mismatch,
-crossings, area and the trim procedure. The table below is the tester's
-(the production sequence on the whole circuit at transistor level,
-schematic, no mismatch) in the last clean-clone CI run (`bash .ci/run` at
-commit bd21606: `signoff run signoff/wigtrim.toml` SIGNOFF PASS: all 20 spec items and its 3 planted faults;
-`signoff run signoff/gm3_core.toml` SIGNOFF PASS: DRC, LVS, pex, the f0_step
-rows on the extracted drawn core over 30 seeds and both planted layout
-faults). Limits are the specification's; every row is met at every corner.
+crossings, area and the trim procedure (its figures are still those of
+the CI run at bd21606). The table below is the tester's (the production
+sequence on the whole circuit at transistor level, schematic, no
+mismatch) in the last clean-clone CI run (`bash .ci/run` with an empty
+HOME at commit 078b42f, 8 cores: `signoff run signoff/wigtrim.toml`
+SIGNOFF PASS, all 20 spec items and its 3 planted faults;
+`signoff run signoff/gm3_core.toml` SIGNOFF PASS: DRC, LVS, pex, the
+f0_step rows on the extracted drawn core over 30 seeds and both planted
+layout faults). Limits are the specification's; every binding row is met
+at every corner.
 
-| corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | tester CPU-s |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 3,397 (trim run three times) |
-| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.154 | 1,605 |
-| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 1,616 |
-| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 3,382 (three times) |
-| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 2,297 (twice) |
-| limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | plan: 600 |
+| corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | VDDT ripple at A / B edges, mV | tester CPU-s | trim_retries |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 14.5 / 8.4 | 2,694 | 2 |
+| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.154 | 14.7 / 9.1 | 1,348 | 0 |
+| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 19.5 / 19.5 | 1,352 | 0 |
+| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 20.5 / 20.5 | 2,655 | 2 |
+| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 13.7 / 6.6 | 1,889 | 1 |
+| limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | (recorded) | plan: 600 | plan: 0 |
 
-Open (doc/datasheet.md, section 9): trimmed f0 at fast_hot is +2.38%
-against the plan's 2% aim, and over 11 mismatch samples there (make
-tester-mc) +2.08 to +3.80%, mean + 3 sigma 4.41%; with the first cut's
-solver settings fast_hot lands one code higher (+3.33%, make tester-ref;
-doc/tester_speed.md). The drawn core is not the view of the gm3_core cell
-in the whole-circuit configuration (signoff/pending). The trim error budget
-of today's circuit is in doc/trim_budget.md.
+VDDT ripple: VDDT's largest peak-to-peak from 20 ns before to 80 ns after
+an edge of comparator A (ref_sq) or comparator B (out_sq) during the trim
+(tester figures vddt_ripple_a_mv and vddt_ripple_b_mv; A's rising edges
+are also where the code changes at decisions). Where A and B show the
+same figure, the largest window holds an edge of each.
+
+Open (doc/datasheet.md, section 9; doc/design_review.rst, Y1-Y5): trimmed
+f0 at fast_hot is +2.38% against the plan's 2% aim, and over 11 mismatch
+samples there (make tester-mc, earlier run) +2.08 to +3.80%, mean + 3 sigma
+4.41%. The drawn core is not the view of the gm3_core cell in the
+whole-circuit configuration (signoff/pending: with the extraction grouped
+into instances of at most 8 units f0_step was met, but startup stopped at
+three corners; doc/failures.md, entry 41). The trim error budget of
+today's circuit is in doc/trim_budget.md.
 
 ## Run time
 
 The tester is the critical path of CI: its trim transient (the operating
 point in reset, release, 66 reference cycles of the trim, a two-cycle power
 window: 146 us of circuit time with about 660 PSP devices and the logic in
-d_cosim) takes most of its time. The first cut's tester took 4,018 to 4,567
-CPU-s a corner (CI 76 min wall, 379 CPU-min). In the last CI run the tester
-took 1,605 to 3,397 CPU-s a corner, so the plan's 600 CPU-s is missed, and
-CI took 61.5 minutes (3,690 s) of wall time and 277 CPU-min on 8 cores (target 30 min).
+d_cosim) takes most of its time. In the CI run at 078b42f the tester took
+1,348 to 2,694 CPU-s a corner (table above), so the plan's 600 CPU-s is
+missed, and CI took 2,966 s (49 minutes) of wall time and 228.6 CPU-min
+(user 226.8, system 1.8, from `times`) on 8 cores: over the 150 CPU-min
+that a 2-core machine needs and over the 30-minute aim.
 A trim at the fast settings (backward Euler, reltol 1e-3, 20 ns) costs
 about 1,000-1,600 CPU-s; in some runs it stops with 'timestep too small' on
-a NaN inside a Newton iterate (the kit's PSP103 through OSDI;
-doc/failures.md, entry 38), and is then run again whole, first with a
-10 ns step, then at reltol 3e-4 (trim_retries); in that run typ and
-slow_cold needed all three tries. doc/tester_speed.md has the profile,
-every variant tried and the side-by-side figures of `make tester-ref`.
+a NaN made inside a Newton iterate, and is then run again whole, first with
+a 10 ns step, then at reltol 3e-4 (trim_retries; typ and slow_cold needed
+all three tries in that run, fast_hot two). The traced stop at typ is in
+doc/failures.md, entry 40: Newton threw the phase flip-flop's latch nodes
+to about 1e7 V in a 20 ns step across comparator A's edge, where the kit's
+PSP103 (OSDI, no voltage limiting) returned NaN; it is not removed.
+doc/tester_speed.md has the profile, every variant tried and the
+side-by-side figures of `make tester-ref`.
 
 ## Set-up and test
 
