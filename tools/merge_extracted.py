@@ -21,17 +21,28 @@ comments, the .subckt header with its port order, .ends - is written as it
 was, in its place; a merged instance takes the place and the name of its
 group's first device. Merging is done within each .subckt.
 
+With --max-units N, a set of exact parallels is written as groups of at
+most N units an instance, as equal as possible, in the order read: 64
+parallel units with N = 8 become 8 instances of m = 8, 20 become 7, 7 and 6,
+3 become one of m = 3. Each group takes the name of its first device; the
+groups are written one after another in place of the set's first device.
+A device is never split: one whose m is over N is a group alone.
+
 What merging changes: in the kit's mismatch models each instance is one
 mismatch draw, and the width and length draws are not scaled by m, so a
 merged instance carries the whole group's width error as one draw (as the
 schematic's m = units does); the unmerged netlist draws each device alone.
+Groups of at most N units keep k = ceil(units / N) draws a set: the set's
+relative width error is about the unit's over sqrt(k) rather than over
+sqrt(units) unmerged, or the unit's whole when merged into one instance.
 
-Usage: merge_extracted.py IN.spice OUT.spice [--mos MODEL ...]
+Usage: merge_extracted.py IN.spice OUT.spice [--max-units N] [--mos MODEL ...]
 A missing or unreadable file, a netlist with no .subckt, or a MOS line that
 cannot be read (not four nets, a parameter that is not NAME=number, no w or
 l) fails with a message and exit status 1; nothing is written then.
 """
 import argparse
+import math
 import os
 import re
 import sys
@@ -144,9 +155,42 @@ def merged_line(group):
     return " ".join(words)
 
 
-def merge(lines, mos_models=MOS_MODELS):
-    """Merge exact parallel MOS devices in netlist lines (without newlines).
+def _units(dev):
+    return spice_number(dev["params"].get("m", "1"))
+
+
+def split_groups(devices, max_units):
+    """Split a list of exact parallel devices, in order, into groups of at
+    most max_units units (sum of m) each, as equal as possible: each group
+    takes devices while it holds under ceil(remaining units / remaining
+    groups), with remaining groups = ceil(remaining units / max_units).
+    A device whose m is over max_units is a group alone. max_units None:
+    one group."""
+    if max_units is None:
+        return [list(devices)]
+    groups = []
+    i = 0
+    while i < len(devices):
+        remaining = sum(_units(d) for d in devices[i:])
+        n_left = math.ceil(remaining / max_units - 1e-9)
+        cap = math.ceil(remaining / n_left - 1e-9)
+        group = [devices[i]]
+        total = _units(devices[i])
+        i += 1
+        while i < len(devices) and total + _units(devices[i]) <= cap + 1e-9:
+            total += _units(devices[i])
+            group.append(devices[i])
+            i += 1
+        groups.append(group)
+    return groups
+
+
+def merge(lines, mos_models=MOS_MODELS, max_units=None):
+    """Merge exact parallel MOS devices in netlist lines (without newlines),
+    into groups of at most max_units units an instance if given.
     Returns (out lines, devices read, instances written)."""
+    if max_units is not None and (max_units != int(max_units) or max_units < 1):
+        raise NetlistError(f"max_units must be a whole number of at least 1, not {max_units!r}")
     mos_models = {m.lower() for m in mos_models}
     logical = _logical_lines(lines)
     if not any(t.lower().startswith(".subckt") for _, _, t in logical):
@@ -180,14 +224,24 @@ def merge(lines, mos_models=MOS_MODELS):
             out.append(groups[key])
     if depth != 0:
         raise NetlistError(".subckt with no .ends")
-    result = [merged_line(item) if isinstance(item, list) else item for item in out]
-    return result, n_dev, len(groups)
+    result = []
+    n_inst = 0
+    for item in out:
+        if isinstance(item, list):
+            for group in split_groups(item, max_units):
+                result.append(merged_line(group))
+                n_inst += 1
+        else:
+            result.append(item)
+    return result, n_dev, n_inst
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("input")
     ap.add_argument("output")
+    ap.add_argument("--max-units", type=int, default=None, metavar="N",
+                    help="at most N units (sum of m) an instance, groups as equal as possible")
     ap.add_argument("--mos", action="append", default=[],
                     help="another MOS model name (drain gate source bulk)")
     args = ap.parse_args(argv)
@@ -196,12 +250,13 @@ def main(argv=None):
             lines = fh.read().splitlines()
         if not lines:
             raise NetlistError("empty netlist")
-        out, n_dev, n_inst = merge(lines, MOS_MODELS + tuple(args.mos))
+        out, n_dev, n_inst = merge(lines, MOS_MODELS + tuple(args.mos), args.max_units)
     except (OSError, NetlistError) as e:
         print(f"merge_extracted: {args.input}: {e}", file=sys.stderr)
         return 1
+    limit = f" (at most {args.max_units} units an instance)" if args.max_units else ""
     head = (f"* Generated by tools/merge_extracted.py from {args.input}: "
-            f"{n_dev} MOS devices merged into {n_inst} instances; do not edit")
+            f"{n_dev} MOS devices merged into {n_inst} instances{limit}; do not edit")
     tmp = args.output + ".tmp"
     try:
         with open(tmp, "w") as fh:

@@ -84,25 +84,51 @@ fault entry stopped at signoff's 60-minute limit for a fault's run (30 seeds
 on one core at about 220 s each), so `patience = 3` is now set in
 signoff/gm3_core.toml; that setting has not been run yet.
 
-## Merged extraction for the whole circuit (not yet in use)
+## The whole circuit's view: the extraction grouped by 8
 
-`make extract` runs `signoff extract signoff/gm3_core.toml gm3_core` and
-tools/merge_extracted.py, which writes build/extracted/gm3_core_merged.spice:
-Magic's 1,290 MOS become 76 instances, because each bit's switch, stack and
+Since this change the gm3_core cell of signoff/wigtrim.toml carries the
+drawn layout (layout, parasitics "c", extracted), so every whole-circuit
+bench (f0_step, filter_ac, node_cap, startup, the tester, the model bench)
+simulates the drawn core's extraction, grouped by 8, in place of
+spice/gm3_core.spice. signoff/gm3_core.toml still judges Magic's unmerged
+extraction alone.
+
+`make extract` (a prerequisite of `make test`) runs `signoff extract
+signoff/gm3_core.toml gm3_core` (build/extracted/gm3_core.spice: 1,290 MOS,
+555 wire capacitors, 3,555 fF) and `tools/merge_extracted.py --max-units 8`,
+which writes build/extracted/gm3_core_g8.spice. Each bit's switch, stack and
 PMOS source nodes are one net a side in the drawing, so a bit's units are
-exact parallels (70 instances of m = 1 to 64, and six of dummies); the 555
-wire capacitors (3,555 fF) and the MIM and rppd devices are kept. With it as
-wigtrim.toml's gm3_core cell (layout, parasitics "c", extracted), at typ,
-signoff's LVS matched it, and: f0_step without mismatch gave Magic's
-unmerged figures (508.17 kHz at code 72, steps 2.286 and 0.620%; schematic
-511.86 kHz, 2.285, 0.623), 10.3-10.6 CPU-s of ngspice a seed against
-9.6-9.9 on the schematic and 65-68 unmerged (all with the deck before
-entry 36 of doc/failures.md; 36-42 unmerged since); filter_ac gave f0 501.84 kHz
-at code 72 (schematic 508.26), code 71.95 for 500 kHz (70.94), Q 2.821
-(2.800) in 61 CPU-s (schematic 55, unmerged 246 with the same figures);
-node_cap gave C1 24.697 pF and C2 24.582 pF (schematic 24.255 and 24.305;
-Magic gives each V1 net 0.48 pF of wiring inside the core). The
-top's netlist (node_cap's, the tester's cells) holds 670 MOS instances
-against 664 (1,884 unmerged). The tester was not run. Over 30 seeds at typ
-f0_step missed both rows on the merged netlist (doc/failures.md, entry 35),
-so the layout key is not on wigtrim.toml (signoff/pending).
+exact parallels; they are merged into groups of at most 8 units an instance,
+as equal as possible: 186 instances (150 of m = 8, the smaller bits and the
+dummies below), with the area and perimeter means and every wire capacitor,
+MIM and rppd kept. Electrically it is the unmerged netlist; in mismatch,
+the kit draws one width error an instance, unscaled by m (doc/failures.md,
+entries 6 and 35), so the 64-unit bit draws 8 times and the 63 units below
+it 10 times: the 63 -> 64 step's width-error spread is about 2.8 times the
+drawn core's (one draw a unit), against 6.6 times with one instance a bit
+(the schematic's form and the first merge, 76 instances).
+
+Runs on that view (typ; "extracted, grouped 8"; CPU-s is user plus system
+time of the whole `signoff sim` command, on a machine shared with other
+runs):
+
+| what | figure | run |
+|---|---|---|
+| f0_step, 30 seeds | max_step_pct 2.2488 to 2.3427 (worst sample 14, at the 47 -> 48 step), min_step_pct 0.4766 to 0.6211 (worst sample 29, at 111 -> 112): both rows met (limits 3 and 0); the 63 -> 64 step 0.89 to 1.95%; f0 at code 72 495.5 to 520.0 kHz | `signoff sim signoff/wigtrim.toml f0_step --corner typ --samples 30 -j 3` |
+| f0_step CPU a seed | 9.9 s (297 CPU-s for 30 seeds, 104 s wall on 3 cores) | same run |
+| f0_step, no mismatch | 508.17 kHz at code 72, max step 2.2858%, min 0.6204%: Magic's unmerged figures; 11.2 CPU-s | `signoff sim signoff/wigtrim.toml f0_step --corner typ --samples 0` |
+| filter_ac | f0 501.84 kHz at code 72 (schematic 508.26), code for 500 kHz 71.947 (70.936), Q 2.8205 (2.7999), q_over_g 0.9995 (0.9935), HD3 -81.7 dBc (-81.6); 87 CPU-s against 64 for the schematic in the same batch (55 in an earlier run) | `signoff sim signoff/wigtrim.toml filter_ac --corner typ`, and with `--schematic` |
+| node_cap | C1 24.697 pF, C2 24.582 pF (schematic 24.255 and 24.305), gm3 74.670 uS (74.667); 27 CPU-s (schematic 51, run alone afterwards) | `signoff sim signoff/wigtrim.toml node_cap --corner typ`, and with `--schematic` |
+
+Magic gives each V1 net about 0.48 pF of wiring inside the core, which
+lowers f0 at code 72 by 1.3% against the schematic; the trim takes it up
+(about one code at typ). The top's netlist holds about 780 MOS instances
+against the schematic's 664 (1,884 unmerged). Not run on this view: the
+tester (the whole-circuit trim), the other corners, and the whole `signoff
+run`.
+
+Before the grouping, the first merge (one instance a bit, m = units, 76
+instances) gave the same figures without mismatch (filter_ac 61 CPU-s,
+unmerged 246), but over 30 seeds at typ missed both f0_step rows
+(max_step_pct 3.034 at sample 19, min_step_pct -0.125 at sample 26, both at
+the 63 -> 64 step; doc/failures.md, entry 35).
