@@ -635,7 +635,11 @@ what is still missed.
        at typ on it: max step 2.25-2.34%, min step 0.48-0.62%. A group of
        8 draws one width error for 8 units, so the 63 -> 64 step carries
        about 2.8 times the drawn core's width-error spread; whole-circuit
-       mismatch figures on this view say so. The pending row is removed
+       mismatch figures on this view say so. In the CI run of this view
+       startup stopped at three corners: C2's p side had 17.6 fF more
+       wiring than its n side (doc/failures.md, entries 41 and 42); with
+       the sides balanced in the drawing startup runs at all five
+       corners. The pending row is removed
      - f0_step (CI, 30 seeds at typ); doc/gm3_core_layout.md
    * - Y4
      - CI 199 CPU-min against 150

@@ -366,6 +366,9 @@ y_res = Y_RING_TOP[1] + 4.0                  # rppd origin (its body starts here
 y_res_top = y_res + RPPD_L + 0.28            # centre of its far contact pad
 GAP_X = 2.0                                  # between MIMs of a row
 GAP_Y = 7.0                                  # between the rows: the n/p middle corridor
+SLOT_H = 3.5                                 # slot in the vss plane under the p corridor (2.0 wide): set by
+                                             # Magic's extraction at NCAP 4 (r2p - r2n 0.01 fF); set again for another NCAP
+SLOT_LINK = 2.0                              # the plane's halves join left of cols[0] + SLOT_LINK
 cols = [(c - NCAP / 2) * (CAP_W + GAP_X) + GAP_X / 2 for c in range(NCAP)]   # left edges of the MIMs
 # which side each cap belongs to: row 0 (lower) p n n p p n ..., row 1 (upper) the complement
 OWN = {(r, c): "pn"[(c % 4 in (1, 2)) ^ r] for r in (0, 1) for c in range(NCAP)}
@@ -376,9 +379,16 @@ y_bank = y_res_top + (8.0 if x_n_low < X_OUTLINE - 1.2 - 1.7 else 12.0)
 rows = [y_bank, y_bank + CAP_W + GAP_Y]
 for (r, c), _ in OWN.items():
     place(CAP, cols[c], rows[r])
-# bottom plates: one Metal5 plane on vss
+# bottom plates: one Metal5 plane on vss, with a slot under the p side's
+# top-plate corridor between the rows (TopMetal1, 2 um wide, below): over
+# the plane that corridor gave the p plates 17.6 fF more wire capacitance to
+# vss than the n plates, whose corridors run outside the bank; the slot
+# balances the two sides. The rows' halves join at the left end.
 x_lo, x_hi = cols[0] - 0.6, cols[-1] + CAP_W + 0.6
-box("Metal5", x_lo, rows[0] - 0.6, x_hi, rows[1] + CAP_W + 0.6)
+y_slot = rows[0] + CAP_W + GAP_Y / 2         # the p corridor's centre line (y_mid below)
+box("Metal5", x_lo, rows[0] - 0.6, x_hi, y_slot - SLOT_H / 2)
+box("Metal5", x_lo, y_slot + SLOT_H / 2, x_hi, rows[1] + CAP_W + 0.6)
+box("Metal5", x_lo, y_slot - SLOT_H / 2, cols[0] + SLOT_LINK, y_slot + SLOT_H / 2)
 # its tie to the p-tap ring's top side at x = 0 (a Metal5 leg and a via stack)
 ytie = sum(Y_RING_TOP) / 2
 box("Metal5", -1.0, ytie - 0.25, 1.0, rows[0] - 0.6)

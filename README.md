@@ -58,11 +58,21 @@ same figure, the largest window holds an edge of each.
 Open (doc/datasheet.md, section 9; doc/design_review.rst, Y1-Y5): trimmed
 f0 at fast_hot is +2.38% against the plan's 2% aim, and over 11 mismatch
 samples there (make tester-mc, earlier run) +2.08 to +3.80%, mean + 3 sigma
-4.41%. The drawn core is not the view of the gm3_core cell in the
-whole-circuit configuration (signoff/pending: with the extraction grouped
-into instances of at most 8 units f0_step was met, but startup stopped at
-three corners; doc/failures.md, entry 41). The trim error budget of
-today's circuit is in doc/trim_budget.md.
+4.41%. The trim error budget of today's circuit is in
+doc/trim_budget.md.
+
+Since the run above, the whole-circuit configuration simulates the drawn
+gm3 core: its cell carries the layout, and every whole-circuit bench reads
+Magic's extraction with each bit's parallel units grouped into instances of
+at most 8 units (`make extract`; doc/gm3_core_layout.md). In the CI run of
+that view at 17a1a35 startup stopped at fast, fast_hot and slow_cold: C2's
+p side had 17.6 fF more wiring than its n side, the filter rang
+differentially after the supply ramp and the comparators' latches crossed
+slowly inside long steps (doc/failures.md, entries 41 and 42). With the
+sides balanced in the drawing, startup runs at all five corners (`signoff
+sim signoff/wigtrim.toml startup --corner C`: settle 2.38 to 4.97 us, the
+runs in doc/failures.md, entry 42); the whole sign-off has not been run
+on this view yet.
 
 ## Run time
 

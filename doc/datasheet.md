@@ -307,12 +307,15 @@ after that fix). The comparator's delay difference between a 60 mV and a
 Every binding row of the specification is met in the CI run at every
 corner (section 5). What is open:
 
-- signoff/pending: the drawn gm3 core is not the view of the gm3_core cell
-  in signoff/wigtrim.toml. Magic's extraction holds one device a unit and
-  costs about four times the schematic in every whole-circuit bench; its
-  merge into one device a bit (`make extract`) is one width draw a bit and
-  missed f0_step's 30 seeds at typ (doc/failures.md, entry 35). The core is
-  signed off on its own in signoff/gm3_core.toml, extracted.
+- The figures here are of the schematic core. Since the CI run of
+  section 5, the gm3_core cell of signoff/wigtrim.toml is the drawn core,
+  extracted, with each bit's parallel units grouped into instances of at
+  most 8 units (`make extract`; one instance a bit missed f0_step's 30
+  seeds, doc/failures.md, entry 35), and C2's two sides carry equal wiring
+  (entry 42: 17.6 fF more on one side had stopped startup at three
+  corners). On that view startup runs at all five corners; the tester and
+  the whole sign-off have not been run on it yet. The core is also signed
+  off alone in signoff/gm3_core.toml, on the unmerged extraction.
 - Trim accuracy at fast_hot: +2.38% without mismatch against the plan's 2%
   aim (design review W1: the filter's own large-signal shift at the trim's
   swing, doc/trim_budget.md); over 11 mismatch samples +2.08 to +3.80%,

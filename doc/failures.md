@@ -707,3 +707,81 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   again, and the pending row gm3_core-layout-in-top is back.
 - Bench: startup in the CI run of that view (schematic with the extracted
   gm3 core).
+- Traced and fixed: entry 42.
+
+## 42. The drawn core's C2 sides differed by 17.6 fF: V1 and V2 rang differentially after the supply ramp and startup stopped (startup, layout)
+
+- Symptom: entry 41, reproduced with the grouped view of 4c2deb9 on
+  7fddff6 (`signoff sim signoff/wigtrim.toml startup --corner C`,
+  schematic with the drawn core's extraction grouped by 8): fast stopped
+  at 15.0055 us (run 1, and run 2 at 39.47 us; 127 CPU-s for the bench),
+  fast_hot at 16.907 us (run 1; 81 CPU-s), slow_cold at 71.6657 us (run 2,
+  after run 1 had given 4.891 us; 391 CPU-s), each with 'timestep too
+  small ... trouble with node "iref"'. iref is only the first node of the
+  circuit's list: by then every node was NaN. The schematic view ran at
+  fast (settle 2.424 us, 47 CPU-s).
+- Found by: hand runs of the fast, fast_hot and slow_cold decks from the
+  run folders with the preloaded shim of entry 40 (hand diagnosis only).
+  At fast the step attempted from 15.0055 us to 15.0419 us (36 ns; the
+  bench's largest step is 50 ns) put comparator D's (V2's dummy)
+  level-shifter node lb (drain of XNL1 and XPL1, gate of the output
+  inverter) at 91 V and l at -5.1 V in its second iterate; the shorter
+  retry (to 15.0328 us) reached lb 1.1e5 V and dmy_sq 2.7e8 V, where
+  PSP103 returned the first non-finite residual (XPO); the NaN then spread
+  to every node. At fast_hot the same happened in comparator B (V1) in the
+  50 ns step from 16.907 us (lb -3,567 V, l 1,157 V), the first NaN in
+  cm_ctrl. At slow_cold (run 2) it was comparator D again: iterates beyond
+  3 V in its level shifter from 71.18 us on, which recovered, then in the
+  step from 71.6657 us l at 1.0e7 V and lb at -9.4e3 V, the first NaN in
+  XPL2. Just before the fast stop V2's differential was -15.6 uV and
+  comparator D's stage-3 inverter output x sat at 0.36 V of VDDT's 0.71 V:
+  the stages were in their linear range and the level shifter near its
+  trip point.
+- Cause: Magic's extraction of the drawn core gave r2p (C2's p top plates)
+  100.5 fF of wire capacitance and r2n 82.9 fF (to vss 73.7 against 56.1
+  fF): the p top-plate corridor ran between the bank's rows over the vss
+  Metal5 plane, the n corridors outside the bank. It was the only unequal
+  p/n pair of nets in the core. During the supply ramp the unequal C2
+  turned V2's common-mode rise into a differential kick, and the filter
+  rang down at about 500 kHz: V2's differential reached -140 uV at 11.1 us
+  and V1's -139 uV, crossing zero every microsecond with tens of
+  microvolts (fast, hand run to 15 us). At each slow crossing comparators
+  B and D (continuous-time, no hysteresis by design) moved through their
+  trip point, and the level-shifter latch (nodes of a few fF) regenerated
+  inside one long step; Newton's update of its nodes is unbounded there
+  and PSP103 through OSDI has no limiting (entries 38, 40). In the
+  schematic (fast, hand run of run 1) V2's differential stays below 8 nV
+  after the ramp and the comparators switch only while VDDT and the common
+  modes settle: dmy_sq 3 times up to 11.8 us, out_sq once at 10.1 us,
+  ref_sq twice up to 13.4 us. On the unbalanced view dmy_sq and comparator
+  B switched 5 times each up to 13.7 and 14.0 us, and D was switching
+  again at the stop.
+- Tried (hand runs of the fast deck, old layout): largest step 10 ns: run
+  1 ran (settle 2.467 us), run 2 stopped at 30.2 us (220 CPU-s); 5 ns: run
+  1 ran (2.466 us), run 2 stopped by hand unfinished after about 6
+  CPU-min. A bounded step moves the stop, as in entry 40. A 17.6 fF
+  capacitor from r2n to vss in the deck's core: the whole bench ran (2.440
+  and 1.586 us, 55 CPU-s).
+- Fix: layout/gm3_core.py cuts a slot 3.5 um tall (SLOT_H) in the vss
+  Metal5 plane under the p corridor (2 um wide), the plane's halves joined
+  at the left end. Magic: r2p 82.420 fF, r2n 82.408 fF (3.0 um had left
+  +3.7 fF, 4.6 um -5.9 fF). V2's differential then peaks at 75 nV after
+  the ramp at fast (140 uV before), and the comparators switch at the
+  schematic's instants (hand run of run 1: the same counts, within 60 ns).
+  DRC and LVS pass (`signoff run signoff/gm3_core.toml --only drc,lvs`).
+  startup on the grouped view at every corner, at this change (settle_us,
+  the row's figure, and CPU-s of the command): fast 2.441 us (51 s),
+  fast_hot 2.381 us (64 s), typ 3.731 us (66 s), slow 4.973 us (76 s),
+  slow_cold 4.889 us (65 s). f0_step's 30 seeds at typ on the same view
+  (`signoff sim signoff/wigtrim.toml f0_step --corner typ --samples 30 -j
+  2`): max_step_pct 2.2486 to 2.3426 (sample 14), min_step_pct 0.4763 to
+  0.6218 (sample 29), both met, 281 CPU-s. The core alone on its unmerged
+  extraction (`signoff run -j 2 signoff/gm3_core.toml --only spec`, typ,
+  30 seeds): max_step_pct 2.2593 to 2.3112 (sample 23), min_step_pct
+  0.5858 to 0.6264 (sample 5), both met, 1,200 CPU-s. The latch runaway
+  itself is not removed: any differential excitation that makes a
+  comparator cross slowly (mismatch, an unequal load elsewhere) can stop a
+  long-step bench again (entry 40).
+- Bench: startup, five corners, schematic with the drawn core's extraction
+  grouped by 8; hand runs of the startup deck at fast (before and after
+  the fix, and schematic), fast_hot and slow_cold.

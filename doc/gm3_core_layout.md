@@ -29,6 +29,16 @@ properties (cap bank at the top, rppd pair, array below).
   (RPPD_W x RPPD_L, today 1 x 11.5 um, about 3.0 kohm), whose other end is on the out line.
   Checked also with NCAP 6 and 2 (DRC clean; LVS then differs from today's
   schematic in sizes only).
+- C2's two sides carry equal wire capacitance: the p side's top-plate
+  corridor runs between the rows, over the vss plane, and the n side's
+  corridors run outside the bank, so the plane has a slot SLOT_H = 3.5 um
+  tall under the p corridor (2 um wide), its halves joined at the left end.
+  Magic then gives r2p 82.420 fF and r2n 82.408 fF of wire capacitance
+  (without the slot 100.467 and 82.903 fF, r2p to vss 73.7 fF against
+  56.1 fF); every other p/n pair of nets in the core was already equal.
+  SLOT_H was set by extraction at NCAP 4 (3.0 um left +3.7 fF on r2p,
+  4.6 um -5.9 fF); another NCAP needs it set again. The 17.6 fF difference
+  (0.07% of C2) stopped the startup bench (doc/failures.md, entry 42).
 
 ## Runs (typ corner unless named; machine shared with other runs)
 
@@ -119,6 +129,10 @@ runs):
 | f0_step, no mismatch | 508.17 kHz at code 72, max step 2.2858%, min 0.6204%: Magic's unmerged figures; 11.2 CPU-s | `signoff sim signoff/wigtrim.toml f0_step --corner typ --samples 0` |
 | filter_ac | f0 501.84 kHz at code 72 (schematic 508.26), code for 500 kHz 71.947 (70.936), Q 2.8205 (2.7999), q_over_g 0.9995 (0.9935), HD3 -81.7 dBc (-81.6); 87 CPU-s against 64 for the schematic in the same batch (55 in an earlier run) | `signoff sim signoff/wigtrim.toml filter_ac --corner typ`, and with `--schematic` |
 | node_cap | C1 24.697 pF, C2 24.582 pF (schematic 24.255 and 24.305), gm3 74.670 uS (74.667); 27 CPU-s (schematic 51, run alone afterwards) | `signoff sim signoff/wigtrim.toml node_cap --corner typ`, and with `--schematic` |
+
+The figures of this table are of the core before C2's two sides were
+balanced (r2p had 17.6 fF more wiring, entry 42 of doc/failures.md); they
+were not run again.
 
 Magic gives each V1 net about 0.48 pF of wiring inside the core, which
 lowers f0 at code 72 by 1.3% against the schematic; the trim takes it up
