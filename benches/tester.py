@@ -57,6 +57,7 @@ REF = dict(
     tran="10n {t} 0 20n",
     hd3_settle=12,
     hd3_fft=10,
+    hd3_options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
     fallback=None,
 )
 FAST = dict(
@@ -68,15 +69,24 @@ FAST = dict(
     # bias current of any block): with 1e12 the trim stopped with 'timestep
     # too small, cause unrecorded' at 8.2 us at typ (doc/failures.md, entry 29)
     options="method=gear maxord=1 reltol=1e-3 rshunt=1e10",
-    tran="10n {t} 0 20n",  # trtol stays at ngspice's 1 (see the trim deck's solver note)
+    # largest step 5 ns (trtol stays at ngspice's 1, see the trim deck's solver
+    # note): in hand runs of the whole trim it ran at four of five corners where
+    # 20 ns ran at two, with 7% fewer iterations at slow (doc/tester_speed.md,
+    # "Whole trims with a 5 ns largest step")
+    tran="10n {t} 0 5n",
     hd3_settle=6,
     hd3_fft=4,
-    # reltol 1e-3 stopped with 'timestep too small' in some runs (doc/tester_speed.md;
-    # a Newton iterate that went NaN, doc/failures.md, entry 38, not removed). The
-    # stop moves with any change of the run, so such a run is done again whole,
-    # first with the largest step at 10 ns (about the same iterations), and if that
-    # stops too, with reltol 3e-4 and rshunt 1e12 (about twice the iterations)
-    fallback=[dict(tran="10n {t} 0 10n"),
+    # reltol 1e-3 in the HD3 deck: 0.2 dB from 1e-4 at typ, 30% fewer iterations
+    hd3_options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
+    # The first try can still stop with 'timestep too small': a Newton iterate
+    # that starts a step while a comparator's inverter chain is mid-transition
+    # is thrown to kilovolts, PSP103 (OSDI, no voltage limiting) returns NaN and
+    # ngspice starts every shorter retry from that iterate (doc/failures.md,
+    # entries 38, 40, 42 and 43; not removed). The stop moves with any change
+    # of the run, so such a run is done again whole, first with the largest
+    # step at 20 ns, and if that stops too, with reltol 3e-4 and rshunt 1e12
+    # (about twice the iterations; no stop of it has been seen)
+    fallback=[dict(tran="10n {t} 0 20n"),
               dict(options="method=gear maxord=1 reltol=3e-4 rshunt=1e12", tran="10n {t} 0 20n")],
 )
 SET = REF if "--ref" in sys.argv[1:] else FAST
@@ -243,7 +253,9 @@ Asar [dci6 dci5 dci4 dci3 dci2 dci1 dci0 dlead dten drst dref]
 * through OSDI with no voltage limiting): ngspice starts every shorter retry
 * from that iterate, so no retry converges and the step falls to delmin; the
 * message names nothing because the NaN test records no node (doc/failures.md,
-* entry 38). A largest step of 10 ns did not prevent it.
+* entry 38). The far iterates start in a step that begins while a comparator's
+* inverter chain or the flip-flop's latch is mid-transition (entries 40, 43). No
+* largest step tried (20, 10 or 5 ns) prevented it at every corner.
 .save v(ref_sq) v(rst_n) v(done) v(err) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) i(Vdd) v(lead) v(xtop.vddt) v(xtop.out_sq)
 .options {SET["options"]}
 .control
@@ -289,16 +301,17 @@ wrdata ac{n}.dat g""")
 def hd3_deck(code, qcode, f0):
     """20 mV differential peak at f0 from the operating point: hd3_settle
     cycles to settle (tau = Q / (pi f0), about a cycle), hd3_fft for the FFT.
-    Backward Euler with reltol 1e-4 (the first cut's settings; with no XSPICE
-    part in this deck ngspice keeps trtol 7): with second-order steps this
-    deck stopped with 'timestep too small' at slow_cold and fast_hot."""
+    Backward Euler (with no XSPICE part in this deck ngspice keeps trtol 7):
+    with second-order steps this deck stopped with 'timestep too small' at
+    slow_cold and fast_hot. reltol as SET["hd3_options"] says (1e-4 in the
+    first cut's settings)."""
     return f"""tester: HD3 at f0, 20 mV differential peak
 {common(qcode)}
 {load_sources(code)}
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
 .save v(outp) v(outn)
-.options {REF["options"]}
+.options {SET["hd3_options"]}
 .control
 tran 2n {(SET["hd3_settle"] + SET["hd3_fft"]) / f0} 0 5n
 rusage all

@@ -600,32 +600,45 @@ what is still missed.
      - The trim stops with 'timestep too small' at typ (37.0089 us, every
        run), and at other corners in some runs
      - serious
-     - Traced, not fixed: in the step attempted from 37.0089 to 37.0289 us
-       Newton threw comparator A's level-shifter node to 18.8 V and the
-       flip-flop's latch nodes to about 1e7 V, where PSP103 (OSDI, no
-       voltage limiting) returned NaN (doc/failures.md, entry 40). Two
-       bench changes (dense breakpoints at A's edges, a 5 ns largest step)
-       ran a 60 us copy past the stop but were not run over whole trims;
-       breakpoints at the crossings alone stopped earlier. The retries
-       stay, so trim_retries is not 0 at every corner; make tester-mc
-       MC_SAMPLES=10 was not run
-     - hand runs of the trim deck at typ (doc/tester_speed.md); tester
-       in CI (trim_retries a corner)
+     - Traced, not fixed at the cause. At typ Newton threw comparator A's
+       level-shifter node to 18.8 V and the flip-flop's latch nodes to
+       about 1e7 V, where PSP103 (OSDI, no voltage limiting) returned NaN
+       (doc/failures.md, entry 40); at fast with a 5 ns largest step the
+       first far iterate lay in comparator B's inverter chain (stage 3 at
+       -1.1 V, the level shifter at kilovolts; entry 43): any step that
+       begins mid-transition in a chain of inverters can do it, and
+       ngspice retries from that iterate. Whole trims (hand runs of the
+       CI run's decks at 078b42f): a 5 ns largest step ran at 4 of 5
+       corners (20 ns in CI: 2 of 5), 1 fF from every node stopped at
+       slow_cold, the flip-flop as a digital cell ran at typ only. The
+       tester's first try is now 5 ns with 20 ns as its first retry; the
+       retries stay, so trim_retries is not shown 0 at every corner;
+       make tester-mc MC_SAMPLES=10 was not run
+     - hand runs of the trim decks (doc/tester_speed.md, 'Whole trims
+       with a 5 ns largest step'); tester in CI (trim_retries a corner)
    * - Y2
      - About 6.8 CPU-s a microsecond over 146 us; tester 1,150 CPU-s a
        clean corner against 600
      - serious
-     - Not met. The HD3 record's length was weighed from the typ record
-       (doc/tester_speed.md): 6 + 4 cycles kept, since shorter records
-       move HD3 by 0.1 to 10 dB. The settling count a decision at the
-       flip-flop's output was measured with a first bench (settling_lead,
-       branch h_settle, not merged): its counts cannot be trusted (a
-       lagging segment's last edge already sees the next step; the
-       tolerance was taken where the phase is flat; seven-cycle segments
-       resolve at most five; typ stopped, fast_hot was not run), so
-       rtl/trim_sar.sv keeps NS = 5 for every decision. The trim was not
-       profiled on a clean run
-     - tester in CI (cpu_trim_s, cpu_hd3_s)
+     - Not met. Profile of clean whole trims (typ at 5 ns, slow at 20 ns;
+       doc/tester_speed.md, 'Where a clean trim's iterations go'): about
+       4,200 iterations a reference cycle, three quarters of them at the
+       comparators' edges (850 to 1,000 an edge of A or B, about 300 an
+       edge of V2's dummy, most within half a nanosecond of the output's
+       crossing), a quarter between edges, where the truncation error at
+       trtol 1 (held by the XSPICE parts) already keeps steps near 5 ns.
+       600 CPU-s would need about 2.5 times fewer iterations a cycle or
+       fewer cycles; no setting tried gives it. The HD3 deck takes reltol
+       1e-3 (0.23 dB from 1e-4, 30% fewer iterations); its record stays
+       6 + 4 cycles. The settling count a decision: the first bench
+       (settling_lead, branch h_settle, not merged) gave counts that
+       cannot be trusted (a lagging segment's last edge already sees the
+       next step; the tolerance was taken where the phase is flat;
+       seven-cycle segments resolve at most five; typ stopped, fast_hot
+       was not run), so rtl/trim_sar.sv keeps NS = 5 for every decision;
+       make tester-ref was not run at five corners
+     - hand runs with a counting shim (doc/tester_speed.md); tester in CI
+       (cpu_trim_s, cpu_hd3_s)
    * - Y3
      - The drawn core is not the top's view
      - serious

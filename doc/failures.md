@@ -785,3 +785,45 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Bench: startup, five corners, schematic with the drawn core's extraction
   grouped by 8; hand runs of the startup deck at fast (before and after
   the fix, and schematic), fast_hot and slow_cold.
+
+
+## 43. The trim's NaN stop also starts in a comparator's inverter chain; no largest step removes it (tester, simulation, not fixed)
+
+- Symptom: hand runs of the whole trim (the tester's trim decks from the
+  CI run at 078b42f, schematic, no mismatch; backward Euler, reltol 1e-3,
+  rshunt 1e10) with the largest step at 5 ns instead of 20 ns ran at typ,
+  slow, slow_cold and fast_hot (codes 75, 91, 63, 93, as in CI), but fast
+  stopped at 36.2983 us with 'timestep too small ... cause unrecorded'
+  (with 20 ns fast had run and typ, slow_cold and fast_hot had stopped).
+- Found by: the same deck run to 36.31 us under the preloaded shim of
+  entry 40 (hand diagnosis only). In the step attempted to 36.3030 us the
+  first far iterate lies in comparator B's chain, not in the flip-flop:
+  stage 3's output o at -1.14 V, the first inverter's output x at -28 V,
+  the level shifter's lb at -815 V and l at 6,401 V, the output at
+  3,902 V; the flip-flop's clock inverter and V2's dummy comparator
+  follow in later iterates.
+- Cause: as entry 40, in a wider form. A step that begins while a
+  comparator's chain is mid-transition is linearised at the trip point of
+  each inverter, where its small-signal gain over the step is large, so
+  the first iterate multiplies stage 3's overshoot stage by stage into
+  kilovolts; PSP103 through OSDI has no limiting, returns NaN further on,
+  and ngspice retries from that iterate. Every comparator edge (A, B and
+  V2's dummy, about six a cycle) is such an event, and whether one of
+  them goes this way depends on where the step sequence happens to fall,
+  so the stop moves with any change of the run.
+- Tried (hand runs, whole trims unless said): largest step 5 ns (above:
+  4 of 5 corners ran); a capacitor of 1 fF from every node to ground
+  (`.options cshunt=1e-15`, largest step 20 ns): slow_cold stopped at
+  80.04 us instead of 11.03 us, typ ran (code 75, 339,368 iterations, 11%
+  more than with 5 ns); the phase flip-flop replaced by an XSPICE digital
+  flip-flop (largest step 20 ns, typ only): ran, code 75, 308,467
+  iterations, so the kit cell is not what makes typ's stop, which moved
+  away with the trajectory.
+- Fix: none at the cause; the simulator would need voltage limiting in
+  the model or a retry from the last accepted solution. The tester's first
+  try takes the 5 ns largest step, which in these runs cost no more
+  iterations than 20 ns (the truncation error already holds the steps
+  between edges near 5 ns at trtol 1) and stopped at one corner instead of
+  three; the 20 ns run is its first retry.
+- Bench: tester trim decks, hand runs (doc/tester_speed.md, 'Whole trims
+  with a 5 ns largest step').

@@ -268,3 +268,90 @@ prefix (wigmeas.harmonic_dbc over its last n cycles).
 HD3 converges slowly with the settling time (the start's decaying
 response leaks into the FFT), and 6 + 2 cycles would save about a fifth of
 the HD3 deck's 144-157 CPU-s for 0.1 dB. The record stays at 6 + 4.
+
+## Whole trims with a 5 ns largest step
+
+Hand runs of the whole trim (146 us) from the tester's trim decks of the
+CI run at 078b42f (schematic, no mismatch; backward Euler, reltol 1e-3,
+rshunt 1e10, trtol 1), one ngspice thread each, with six to eight runs
+sharing the 8-core machine. Iterations are ngspice's 'Transient
+iterations' of a finished run; CPU-s is ngspice's analysis time (the two
+runs marked 'profiled' ran under the counting shim below, which adds its
+own time).
+
+| run | corner | change to the CI deck's first try | outcome | code (CI) | iterations | CPU-s |
+|---|---|---|---|---|---|---|
+| t5 | typ | largest step 5 ns | ran | 75 (75) | 305,532 | 1,796 (profiled) |
+| t5 | slow | largest step 5 ns | ran | 91 (91) | 304,156 | 1,242 |
+| t5 | fast | largest step 5 ns | stopped at 36.2983 us | - (63) | - | 340 |
+| t5 | slow_cold | largest step 5 ns | ran | 63 (63) | 311,952 | 1,264 |
+| t5 | fast_hot | largest step 5 ns | ran | 93 (93) | 296,167 | 1,214 |
+| t20 | slow | none (20 ns) | ran | 91 (91) | 326,989 | 1,949 (profiled) |
+| cs | typ | cshunt 1 fF, 20 ns | ran | 75 (75) | 339,368 | 1,279 |
+| cs | slow_cold | cshunt 1 fF, 20 ns | stopped at 80.04 us (20 ns alone: 11.03 us in CI) | - | - | - |
+| xdff | typ | phase flip-flop as an XSPICE d_dff, 20 ns | ran | 75 (75) | 308,467 | 1,163 |
+
+In the same CI run the 20 ns first try stopped at typ (37.0089 us),
+slow_cold (11.03 us) and fast_hot (96.02 us), and ran at slow and fast.
+The 5 ns step ran at four corners and cost 7% fewer iterations than 20 ns
+at slow, so it is the tester's first try now and 20 ns its first retry;
+fast's stop is traced in doc/failures.md, entry 43. The stop is not
+removed: which corner stops depends on where the steps fall.
+
+## Where a clean trim's iterations go
+
+A preloaded shim (hand diagnosis only, not in the project) counted every
+PSP103 evaluation by the circuit time it was made at, in 10 ns bins; an
+iteration evaluates all 664 instances. Bins were attributed from the
+run's own record: within -30 to +100 ns of an edge of comparator A's
+output (ref_sq), of comparator B's output (out_sq) where not already A's,
+and the rest; in the rest, bins above five times the median are the
+edges of V2's dummy comparator (they fall 400-600 and 1,400-1,600 ns
+after A's rising edge, a quarter cycle from V1's crossings).
+
+| share of evaluations | t5 typ (5 ns) | t20 slow (20 ns) |
+|---|---|---|
+| A's edges | 49.9% | 48.0% |
+| B's edges (not A's) | 11.5% | 11.5% |
+| V2's dummy's edges | 15.9% | 15.5% |
+| between edges | 22.6% | 25.0% |
+| iterations, whole trim | 307,779 | 329,478 |
+
+- About 850 to 1,000 iterations an edge of A or B (summed from 40 ns
+  before to 100 ns after its output crossing), about 300 an edge of V2's
+  dummy; four to six edges a cycle make three quarters of the trim's
+  iterations.
+- A finer count (typ, 5 ns, the first 24 us, 0.2 ns bins, nine edges of
+  each kind after 6 us): about 430 iterations and 80 accepted points lie
+  within 0.5 ns of A's output crossing (its inverters on VDDT, level
+  shifter and output inverter switch in well under a nanosecond, with
+  about five iterations an accepted point and many rejected tries), about
+  250 in the 20 ns before it (stage 3 and the first inverter leaving their
+  trip points), and on rising edges about 170 more 2 to 5 ns after it (the
+  flip-flop's clock path and the logic's bridge).
+- Between edges the median bin holds 6 iterations (about two points of
+  5 ns) with the largest step at 20 ns as at 5 ns: the truncation error at
+  trtol 1 already holds the step near 5 ns there, so the 5 ns bound costs
+  no points between edges and saves failed long steps at the edges.
+- A trim of 72 reference cycles costs about 4,200 iterations a cycle at
+  about 3.5 to 4 ms an iteration on this machine (664 PSP103 evaluations
+  and the solve): 1,050 to 1,250 CPU-s. The tester's target of 600 CPU-s
+  a corner would need about 2.5 times fewer iterations a cycle or fewer
+  cycles; no setting tried here gives that. The levers left are the edges
+  (their number, or the time the truncation error needs on sub-nanosecond
+  nodes with trtol held at 1 by the XSPICE parts) and the cycles a
+  decision (rtl/trim_sar.sv, not changed).
+
+## The HD3 deck's reltol
+
+The HD3 deck of the same CI run at typ (6 + 4 cycles at 501.08 kHz,
+largest step 5 ns) with only reltol changed, hand runs:
+
+| reltol | HD3, dBc | iterations | CPU-s |
+|---|---|---|---|
+| 1e-4 (CI) | -58.66 | 44,482 | 155 |
+| 3e-4 | -58.83 | 34,393 | 135 |
+| 1e-3 | -58.89 | 30,159 | 113 |
+
+The tester's HD3 deck takes reltol 1e-3 (0.23 dB from 1e-4, against a
+limit of -36 dBc and a stretch row of -45 dBc); `--ref` keeps 1e-4.
