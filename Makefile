@@ -111,6 +111,13 @@ layout:
 # (tools/merge_extracted.py --max-units 8: 186 instances, every wire capacitor
 # kept) in build/extracted/gm3_core_g8.spice, the extracted view of
 # wigtrim.toml's gm3_core cell; make test builds it.
+.PHONY: layout-plot
+# The layout plot of doc/gm3_core_layout.md and the datasheet, from the GDS
+# (the klayout Python module: $(PYTHON_EXE)).
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) tools/layout_plot.py build/gds/gm3_core.gds doc/plots/gm3_core.png
+
 .PHONY: extract
 extract: layout
 	signoff extract signoff/gm3_core.toml gm3_core

@@ -5,7 +5,10 @@
 `make layout` runs layout/gm3_core.py (klayout.db on IHP's SG13_dev PCells)
 and writes build/gds/gm3_core.gds; `signoff run signoff/gm3_core.toml` checks
 it. The plot above is the GDS rendered by KLayout with the kit's layer
-properties (cap bank at the top, rppd pair, array below).
+properties (cap bank at the top, rppd pair, array below), written by
+`make layout-plot` (tools/layout_plot.py) from the drawing with C2's sides
+balanced (doc/failures.md, entry 42); the slot in the Metal5 plane is too
+narrow to see at this scale.
 
 ## Drawing
 
