@@ -642,25 +642,32 @@ what is still missed.
    * - Y3
      - The drawn core is not the top's view
      - serious
-     - Done: wigtrim.toml's gm3_core cell carries the layout and the
-       extraction with each bit's exact parallel units merged into
-       instances of at most 8 units (186 instances); f0_step's 30 seeds
-       at typ on it: max step 2.25-2.34%, min step 0.48-0.62%. A group of
-       8 draws one width error for 8 units, so the 63 -> 64 step carries
-       about 2.8 times the drawn core's width-error spread; whole-circuit
-       mismatch figures on this view say so. In the CI run of this view
-       startup stopped at three corners: C2's p side had 17.6 fF more
-       wiring than its n side (doc/failures.md, entries 41 and 42); with
-       the sides balanced in the drawing startup runs at all five
-       corners. The pending row is removed
-     - f0_step (CI, 30 seeds at typ); doc/gm3_core_layout.md
+     - Not done. wigtrim.toml's gm3_core cell on the extraction with each
+       bit's exact parallel units merged into instances of at most 8
+       units (186 instances): f0_step's 30 seeds at typ met (max step
+       2.25-2.34%, min step 0.48-0.62%; a group of 8 draws one width
+       error for 8 units, about 2.8 times the drawn core's spread at the
+       63 -> 64 step). Its first CI run stopped startup at three corners:
+       C2's p side had 17.6 fF more wiring than its n side, now balanced
+       in the drawing (doc/failures.md, entries 41 and 42). Its second CI
+       run (0e86afb) passed every spec row (tester 0, 0, 0, 1, 0 retries),
+       but the planted fault filter_code_bus_slip went uncaught because
+       the faulty copy's model bench stopped (entry 45), and fast_hot
+       trimmed to +3.08%, over the stretch row. The cell is schematic
+       again; the pending row stays
+     - CI runs at 17a1a35 and 0e86afb; startup and f0_step by hand on the
+       view (entry 42)
    * - Y4
      - CI 199 CPU-min against 150
      - serious
-     - Not met: with the drawn core's view every whole-circuit bench costs
-       more (filter_ac 87 against 64 CPU-s at typ), and the trim's
-       retries stay. .ci/run prints its CPU time; the figure of the last
-       run is in the README
+     - Not met. The trim's retries cost most at the corners that stop
+       (a stopped try and a slower retry); the 5 ns first try stops at
+       fewer corners. A clean trim costs about 1,050-1,250 CPU-s on the
+       schematic (about 17% more on the drawn core's view), so the tester
+       alone is near 100 CPU-min at five corners, and gm3_core's
+       sign-off (30 seeds on the unmerged extraction and its fault's 30)
+       about 40. .ci/run prints its CPU time; the last run's figure is in
+       the README
      - .ci/run (times)
    * - Y5
      - VDDT's ripple at the comparator edges is not measured in the whole

@@ -61,18 +61,16 @@ samples there (make tester-mc, earlier run) +2.08 to +3.80%, mean + 3 sigma
 4.41%. The trim error budget of today's circuit is in
 doc/trim_budget.md.
 
-Since the run above, the whole-circuit configuration simulates the drawn
-gm3 core: its cell carries the layout, and every whole-circuit bench reads
-Magic's extraction with each bit's parallel units grouped into instances of
-at most 8 units (`make extract`; doc/gm3_core_layout.md). In the CI run of
-that view at 17a1a35 startup stopped at fast, fast_hot and slow_cold: C2's
-p side had 17.6 fF more wiring than its n side, the filter rang
-differentially after the supply ramp and the comparators' latches crossed
-slowly inside long steps (doc/failures.md, entries 41 and 42). With the
-sides balanced in the drawing, startup runs at all five corners (`signoff
-sim signoff/wigtrim.toml startup --corner C`: settle 2.38 to 4.97 us, the
-runs in doc/failures.md, entry 42); the whole sign-off has not been run
-on this view yet.
+The drawn gm3 core is not yet the view of the gm3_core cell in the
+whole-circuit configuration (signoff/pending, gm3_core-layout-in-top). With
+Magic's extraction grouped into instances of at most 8 units (`make
+extract`; doc/gm3_core_layout.md) startup had stopped at three corners,
+traced to C2's p side carrying 17.6 fF more wiring than its n side and
+fixed in the drawing (doc/failures.md, entries 41 and 42). In the
+clean-clone CI run of that view at 0e86afb every spec row passed, but the
+planted fault filter_code_bus_slip went uncaught (its model bench stopped
+on the faulty copy, entry 45) and the stretch row trim_f0_stretch was
+missed at fast_hot (+3.08%), so the cell is schematic again.
 
 ## Run time
 

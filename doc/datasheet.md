@@ -307,15 +307,16 @@ after that fix). The comparator's delay difference between a 60 mV and a
 Every binding row of the specification is met in the CI run at every
 corner (section 5). What is open:
 
-- The figures here are of the schematic core. Since the CI run of
-  section 5, the gm3_core cell of signoff/wigtrim.toml is the drawn core,
-  extracted, with each bit's parallel units grouped into instances of at
-  most 8 units (`make extract`; one instance a bit missed f0_step's 30
-  seeds, doc/failures.md, entry 35), and C2's two sides carry equal wiring
-  (entry 42: 17.6 fF more on one side had stopped startup at three
-  corners). On that view startup runs at all five corners; the tester and
-  the whole sign-off have not been run on it yet. The core is also signed
-  off alone in signoff/gm3_core.toml, on the unmerged extraction.
+- signoff/pending, gm3_core-layout-in-top: the figures here are of the
+  schematic core. With the drawn core's extraction grouped into instances
+  of at most 8 units (`make extract`) as the gm3_core cell of
+  signoff/wigtrim.toml, and C2's two sides carrying equal wiring
+  (doc/failures.md, entry 42: 17.6 fF more on one side had stopped startup
+  at three corners), the CI run at 0e86afb passed every spec row but not
+  the planted fault filter_code_bus_slip (its model bench stopped on the
+  faulty copy, entry 45), and the trimmed f0 at fast_hot was +3.08%
+  (code 95) against +2.38% on the schematic. The core is signed off alone
+  in signoff/gm3_core.toml, on the unmerged extraction.
 - Trim accuracy at fast_hot: +2.38% without mismatch against the plan's 2%
   aim (design review W1: the filter's own large-signal shift at the trim's
   swing, doc/trim_budget.md); over 11 mismatch samples +2.08 to +3.80%,

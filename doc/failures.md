@@ -827,3 +827,44 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   three; the 20 ns run is its first retry.
 - Bench: tester trim decks, hand runs (doc/tester_speed.md, 'Whole trims
   with a 5 ns largest step').
+
+## 44. ngspice aborted with a corrupted heap in one tester run (tester, simulation tool, not traced)
+
+- Symptom: in `make tester-mc MC_SAMPLES=10 MC_JOBS=4` at 0e86afb
+  (schematic with the drawn core's grouped extraction), the nominal
+  fast_hot run ended after about 27 minutes of its trim transient with
+  glibc's 'corrupted size vs. prev_size' and exit status -6 (SIGABRT); the
+  tester stopped with 'ngspice failed on trim' and gave no figure. Its
+  buffered output ends at the initial transient solution, so where in the
+  run it aborted is not known.
+- The same deck (the CI run at 0e86afb's fast_hot tester, same view,
+  settings and code) ran to the end in the same hour; no other trim of
+  this work has aborted so. The abort is therefore not a property of the
+  deck alone; the d_cosim logic co-simulation (Icarus in its own thread)
+  and OSDI are the parts of the run outside plain ngspice, but nothing
+  points at either yet.
+- Fix: none. The tester treats the abort as a failure (no retry), which is
+  what it should do with a crash.
+- Bench: tester, make tester-mc (doc/results/tester_mc.txt).
+
+## 45. On the drawn core's view the planted filter fault's model bench stopped, so the fault went uncaught (model bench, simulation, not fixed)
+
+- Symptom: the clean-clone CI run at 0e86afb (wigtrim.toml's gm3_core
+  cell on the drawn core's extraction grouped by 8, C2's sides balanced)
+  passed all 20 spec rows, but signoff failed on the planted fault
+  filter_code_bus_slip (gm4's bits 3 and 4 swapped): on the faulty copy
+  the model bench gave no value at typ (model_comp: 'timestep too small'
+  at 2.03 us, 'trouble with node "iref"') and at slow_cold (model_top:
+  the operating point failed, 'timestep too small ... iref', with r3_cmc
+  resistors of the filter and of the core warned beyond vmax), so
+  model_f0 errored instead of failing. The same fault was caught on the
+  schematic view (CI at 078b42f).
+- Cause, as far as read: model_comp's decks of the good and the faulty
+  copy differ only in comparator B's drive taken from the filter run
+  (172.9 against 172.8 mV, common mode 106 against 78 uV), with a 2 ns
+  largest step and reltol 1e-4; a NaN stall of the kind of entries 40 and
+  43 is the likely mechanism (not traced with the shim). The operating
+  point failure at slow_cold was not traced.
+- Fix: none in this change; wigtrim.toml's gm3_core cell is schematic
+  again and the pending row gm3_core-layout-in-top names this.
+- Bench: model (the planted fault's copy in that CI run).

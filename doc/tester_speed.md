@@ -355,3 +355,22 @@ largest step 5 ns) with only reltol changed, hand runs:
 
 The tester's HD3 deck takes reltol 1e-3 (0.23 dB from 1e-4, against a
 limit of -36 dBc and a stretch row of -45 dBc); `--ref` keeps 1e-4.
+
+## The tester on the drawn core's view
+
+`signoff sim signoff/wigtrim.toml tester --corner C` at 0e86afb's tester
+and view (schematic with the drawn gm3 core's extraction grouped into
+instances of at most 8 units, C2's sides balanced; no mismatch), four
+corners at once with make tester-mc's four samples beside them (eight
+runs on 8 cores), so CPU-s is high against an unshared machine:
+
+| corner | code | f0 error | trim_retries | trim CPU-s | tester CPU-s | HD3, dBc |
+|---|---|---|---|---|---|---|
+| typ | 76 | -0.01% | 0 | 1,713 | 1,928 | -59.0 |
+| slow | 92 | -0.46% | 0 | 1,722 | 1,915 | -57.3 |
+| fast | 64 | +1.20% | 0 | 1,716 | 1,911 | -60.7 |
+| slow_cold | 64 | -0.52% | 1 (the 5 ns try stopped at 73.03 us) | 2,770 | 2,940 | -57.1 |
+
+The grouped core holds 186 MOS instances where the schematic core holds 70
+(the whole top 780 against 664, from the unmerged extraction's 1,884
+against 664), about 17% more device evaluations an iteration.
