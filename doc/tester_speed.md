@@ -374,3 +374,27 @@ runs on 8 cores), so CPU-s is high against an unshared machine:
 The grouped core holds 186 MOS instances where the schematic core holds 70
 (the whole top 780 against 664, from the unmerged extraction's 1,884
 against 664), about 17% more device evaluations an iteration.
+
+`make tester-mc MC_SAMPLES=10 MC_JOBS=4` on the same view at 0e86afb
+(fast_hot, mismatch samples; stopped unfinished when that view was taken
+out again, so doc/results/tester_mc.txt keeps the earlier schematic run):
+
+| sample | trim_retries (stops of the tries) | code | f0 error | tester CPU-s |
+|---|---|---|---|---|
+| nominal | ngspice aborted with a corrupted heap (doc/failures.md, entry 44) | - | - | - |
+| 1 | 0 | 92 | +1.45% | 1,881 |
+| 2 | 0 | 94 | +2.77% | 1,791 |
+| 3 | 0 | 95 | +3.14% | 1,820 |
+| 4 | 2 (61.11 us at 5 ns, 21.01 us at 20 ns) | 94 | +4.03% | 3,864 |
+| 5 | 2 (21.13 us, 82.07 us) | 95 | +1.71% | (stopped in HD3) |
+| 6 | 0 | 96 | +3.22% | 1,751 |
+| 7 | 0 | 97 | +2.87% | 1,699 |
+| 8 | stopped by hand on its third try (33.00 us, 12.32 us) | - | - | - |
+| 9 | 0 | 96 | +2.57% | 1,707 |
+| 10 | stopped by hand on its first try | - | - | - |
+
+The first try finished in 6 of 9 samples that got past it; three needed
+the third settings. In the CI run of the same commit fast_hot itself
+(no mismatch) ran its first try to code 95, +3.08%. Sample 4's +4.03% is
+over the specification's 4% on this view (the trim's spread over
+mismatch is the next work's subject).
