@@ -76,8 +76,10 @@ FAST = dict(
     tran="10n {t} 0 5n",
     hd3_settle=6,
     hd3_fft=4,
-    # reltol 1e-3 in the HD3 deck: 0.2 dB from 1e-4 at typ, 30% fewer iterations
-    hd3_options="method=gear maxord=1 reltol=1e-3 rshunt=1e12",
+    # the HD3 deck keeps reltol 1e-4: 1e-3 saved 30% of its iterations at typ
+    # but stopped with 'timestep too small' at fast in CI (doc/failures.md,
+    # entry 46)
+    hd3_options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
     # The first try can still stop with 'timestep too small': a Newton iterate
     # that starts a step while a comparator's inverter chain is mid-transition
     # is thrown to kilovolts, PSP103 (OSDI, no voltage limiting) returns NaN and

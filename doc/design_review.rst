@@ -628,9 +628,9 @@ what is still missed.
        crossing), a quarter between edges, where the truncation error at
        trtol 1 (held by the XSPICE parts) already keeps steps near 5 ns.
        600 CPU-s would need about 2.5 times fewer iterations a cycle or
-       fewer cycles; no setting tried gives it. The HD3 deck takes reltol
-       1e-3 (0.23 dB from 1e-4, 30% fewer iterations); its record stays
-       6 + 4 cycles. The settling count a decision: the first bench
+       fewer cycles; no setting tried gives it. The HD3 deck's reltol 1e-3
+       (30% fewer iterations at typ) stopped at fast in CI, so it stays at
+       1e-4; its record stays 6 + 4 cycles. The settling count a decision: the first bench
        (settling_lead, branch h_settle, not merged) gave counts that
        cannot be trusted (a lagging segment's last edge already sees the
        next step; the tolerance was taken where the phase is flat;

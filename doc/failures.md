@@ -868,3 +868,18 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: none in this change; wigtrim.toml's gm3_core cell is schematic
   again and the pending row gm3_core-layout-in-top names this.
 - Bench: model (the planted fault's copy in that CI run).
+
+## 46. The HD3 deck at reltol 1e-3 stopped at fast (tester, simulation)
+
+- Symptom: in the clean-clone CI run at 1665d16 the tester's HD3 deck
+  (20 mV at f0 from the operating point, backward Euler, largest step
+  5 ns) stopped at fast with 'timestep too small' at 17.3 us ('trouble
+  with node "iref"'), so every tester row had no value at fast and signoff
+  failed. The deck had been moved from reltol 1e-4 to 1e-3 after a single
+  hand run at typ (HD3 within 0.23 dB, 30% fewer iterations).
+- Cause: not traced; at fast the input's comparators switch at f0 through
+  the record, and the stops of entries 40 and 43 come from such edges. One
+  corner's run was not enough to show the looser setting safe.
+- Fix: the HD3 deck is back at reltol 1e-4, with which it ran at every
+  corner in every earlier CI run.
+- Bench: tester (CI at 1665d16).

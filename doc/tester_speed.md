@@ -353,8 +353,9 @@ largest step 5 ns) with only reltol changed, hand runs:
 | 3e-4 | -58.83 | 34,393 | 135 |
 | 1e-3 | -58.89 | 30,159 | 113 |
 
-The tester's HD3 deck takes reltol 1e-3 (0.23 dB from 1e-4, against a
-limit of -36 dBc and a stretch row of -45 dBc); `--ref` keeps 1e-4.
+The tester's HD3 deck took reltol 1e-3 for one CI run (at 1665d16), where
+it stopped with 'timestep too small' at fast (17.3 us; doc/failures.md,
+entry 46); it is back at 1e-4, as in every earlier CI run.
 
 ## The tester on the drawn core's view
 
