@@ -33,7 +33,7 @@ crossings, area and the trim procedure (its figures are still those of
 the CI run at bd21606). The table below is the tester's (the production
 sequence on the whole circuit at transistor level, schematic, no
 mismatch) in the last clean-clone CI run (`bash .ci/run` with an empty
-HOME at commit 078b42f, 8 cores: `signoff run signoff/wigtrim.toml`
+HOME at commit 6dee643, 8 cores: `signoff run signoff/wigtrim.toml`
 SIGNOFF PASS, all 20 spec items and its 3 planted faults;
 `signoff run signoff/gm3_core.toml` SIGNOFF PASS: DRC, LVS, pex, the
 f0_step rows on the extracted drawn core over 30 seeds and both planted
@@ -42,11 +42,11 @@ at every corner.
 
 | corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | VDDT ripple at A / B edges, mV | tester CPU-s | trim_retries |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 14.5 / 8.4 | 2,694 | 2 |
-| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.154 | 14.7 / 9.1 | 1,348 | 0 |
-| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 19.5 / 19.5 | 1,352 | 0 |
-| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 20.5 / 20.5 | 2,655 | 2 |
-| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 13.7 / 6.6 | 1,889 | 1 |
+| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 15.0 / 8.3 | 1,601 | 0 |
+| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.155 | 14.7 / 9.2 | 1,614 | 0 |
+| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 19.5 / 19.5 | 2,088 | 1 |
+| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 20.6 / 20.6 | 1,673 | 0 |
+| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 13.7 / 6.8 | 1,524 | 0 |
 | limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | (recorded) | plan: 600 | plan: 0 |
 
 VDDT ripple: VDDT's largest peak-to-peak from 20 ns before to 80 ns after
@@ -77,19 +77,23 @@ missed at fast_hot (+3.08%), so the cell is schematic again.
 The tester is the critical path of CI: its trim transient (the operating
 point in reset, release, 66 reference cycles of the trim, a two-cycle power
 window: 146 us of circuit time with about 660 PSP devices and the logic in
-d_cosim) takes most of its time. In the CI run at 078b42f the tester took
-1,348 to 2,694 CPU-s a corner (table above), so the plan's 600 CPU-s is
-missed, and CI took 2,966 s (49 minutes) of wall time and 228.6 CPU-min
-(user 226.8, system 1.8, from `times`) on 8 cores: over the 150 CPU-min
+d_cosim) takes most of its time. In the CI run at 6dee643 the tester took
+1,524 to 2,088 CPU-s a corner (table above), so the plan's 600 CPU-s is
+missed, and CI took 2,425 s (40 minutes) of wall time and 219.1 CPU-min
+(user 217.1, system 2.0, from `times`) on 8 cores: over the 150 CPU-min
 that a 2-core machine needs and over the 30-minute aim.
-A trim at the fast settings (backward Euler, reltol 1e-3, 20 ns) costs
-about 1,000-1,600 CPU-s; in some runs it stops with 'timestep too small' on
-a NaN made inside a Newton iterate, and is then run again whole, first with
-a 10 ns step, then at reltol 3e-4 (trim_retries; typ and slow_cold needed
-all three tries in that run, fast_hot two). The traced stop at typ is in
-doc/failures.md, entry 40: Newton threw the phase flip-flop's latch nodes
-to about 1e7 V in a 20 ns step across comparator A's edge, where the kit's
-PSP103 (OSDI, no voltage limiting) returned NaN; it is not removed.
+A trim at the fast settings (backward Euler, reltol 1e-3, largest step
+5 ns) costs about 1,050-1,250 CPU-s on an unshared machine; about three
+quarters of its iterations lie at the comparators' edges
+(doc/tester_speed.md). In some runs it stops with 'timestep too small' on
+a NaN made inside a Newton iterate, and is then run again whole, first
+with a 20 ns step, then at reltol 3e-4 (trim_retries; in that run only
+fast needed a second try, where the earlier 20 ns first try had stopped
+at typ, slow_cold and fast_hot). The stops are traced in doc/failures.md,
+entries 40 and 43: a step that begins while a comparator's inverter chain
+or the flip-flop's latch is mid-transition throws Newton's iterate to
+kilovolts, the kit's PSP103 (OSDI, no voltage limiting) returns NaN and
+ngspice retries from there; they are not removed.
 doc/tester_speed.md has the profile, every variant tried and the
 side-by-side figures of `make tester-ref`.
 
