@@ -611,9 +611,12 @@ what is still missed.
        CI run's decks at 078b42f): a 5 ns largest step ran at 4 of 5
        corners (20 ns in CI: 2 of 5), 1 fF from every node stopped at
        slow_cold, the flip-flop as a digital cell ran at typ only. The
-       tester's first try is now 5 ns with 20 ns as its first retry; the
-       retries stay, so trim_retries is not shown 0 at every corner;
-       make tester-mc MC_SAMPLES=10 was not run
+       tester's first try is now 5 ns with 20 ns as its first retry; in
+       the CI run at 6dee643 trim_retries was 0 at four corners and 1 at
+       fast. The retries stay, so trim_retries is not 0 at every corner.
+       make tester-mc MC_SAMPLES=10 ran on the grouped drawn-core view
+       only, unfinished: the first try finished in 6 of 9 samples
+       (doc/tester_speed.md); on the schematic it was not run
      - hand runs of the trim decks (doc/tester_speed.md, 'Whole trims
        with a 5 ns largest step'); tester in CI (trim_retries a corner)
    * - Y2
