@@ -57,7 +57,6 @@ REF = dict(
     tran="10n {t} 0 20n",
     hd3_settle=12,
     hd3_fft=10,
-    hd3_options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
     fallback=None,
 )
 FAST = dict(
@@ -76,10 +75,6 @@ FAST = dict(
     tran="10n {t} 0 5n",
     hd3_settle=6,
     hd3_fft=4,
-    # the HD3 deck keeps reltol 1e-4: 1e-3 saved 30% of its iterations at typ
-    # but stopped with 'timestep too small' at fast in CI (doc/failures.md,
-    # entry 46)
-    hd3_options="method=gear maxord=1 reltol=1e-4 rshunt=1e12",
     # The first try can still stop with 'timestep too small': a Newton iterate
     # that starts a step while a comparator's inverter chain is mid-transition
     # is thrown to kilovolts, PSP103 (OSDI, no voltage limiting) returns NaN and
@@ -303,17 +298,17 @@ wrdata ac{n}.dat g""")
 def hd3_deck(code, qcode, f0):
     """20 mV differential peak at f0 from the operating point: hd3_settle
     cycles to settle (tau = Q / (pi f0), about a cycle), hd3_fft for the FFT.
-    Backward Euler (with no XSPICE part in this deck ngspice keeps trtol 7):
-    with second-order steps this deck stopped with 'timestep too small' at
-    slow_cold and fast_hot. reltol as SET["hd3_options"] says (1e-4 in the
-    first cut's settings)."""
+    Backward Euler with reltol 1e-4 (the first cut's settings; with no XSPICE
+    part in this deck ngspice keeps trtol 7): with second-order steps this
+    deck stopped with 'timestep too small' at slow_cold and fast_hot, and
+    with reltol 1e-3 at fast (doc/failures.md, entry 46)."""
     return f"""tester: HD3 at f0, 20 mV differential peak
 {common(qcode)}
 {load_sources(code)}
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}
 .save v(outp) v(outn)
-.options {SET["hd3_options"]}
+.options {REF["options"]}
 .control
 tran 2n {(SET["hd3_settle"] + SET["hd3_fft"]) / f0} 0 5n
 rusage all

@@ -106,7 +106,8 @@ simulates the drawn core's extraction, grouped by 8, in place of
 spice/gm3_core.spice. signoff/gm3_core.toml still judges Magic's unmerged
 extraction alone.
 
-`make extract` (a prerequisite of `make test`) runs `signoff extract
+`make extract` (not part of `make test`: no check reads the grouped netlist
+while wigtrim.toml's gm3_core cell is schematic) runs `signoff extract
 signoff/gm3_core.toml gm3_core` (build/extracted/gm3_core.spice: 1,290 MOS,
 555 wire capacitors, 3,555 fF) and `tools/merge_extracted.py --max-units 8`,
 which writes build/extracted/gm3_core_g8.spice. Each bit's switch, stack and
