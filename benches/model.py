@@ -105,8 +105,11 @@ def lv(bit):
 
 
 def rail_deck(title, body, runs, options=""):
-    """A deck of blocks on the tuned rail (IREF 1 uA sunk from its pin): the
-    corner's models and cells, the rail, the body, and the control runs."""
+    """A deck of blocks on the tuned rail (IREF 1 uA sunk from its pin, with
+    the tester's 1 Gohm and 1 pF of the source at the pin: without them the
+    comparator deck stopped at 2.03 us with 'trouble with node iref' on the
+    planted filter fault's copy, doc/failures.md entry 45): the corner's
+    models and cells, the rail, the body, and the control runs."""
     return f"""{title}
 .include {HEADER}
 .include {NETLIST}
@@ -114,6 +117,8 @@ def rail_deck(title, body, runs, options=""):
 {options}
 Vdd vdd 0 {VDD}
 Iref iref 0 1u
+Riref iref 0 1g
+Ciref iref 0 1p
 Xrail vdd 0 iref vddt vcm tuned_rail
 {body}
 .control
@@ -220,6 +225,15 @@ Ciref iref 0 1p
 * slow_cold with gm4's bits 3 and 4 swapped (planted fault), 'trouble with
 * node iref' (doc/failures.md, entry 33)
 .options rshunt=1e10
+* Starting guesses for each operating point (typ values of IREF and the
+* rail's inner nodes, as in benches/f0_step.sp); they do not move the
+* solution. Without them the operating point at code 72 failed at slow_cold
+* on the drawn core's view with the planted filter fault ('trouble with node
+* iref' after gmin and source stepping; doc/failures.md, entry 45).
+.nodeset v(iref)=0.841 v(vcm)=0.364 v(xtop.vddt)=0.81 v(xtop.xrail.pg)=0.810
++ v(xtop.xrail.x0.vref)=0.813 v(xtop.xrail.x0.x)=0.807 v(xtop.xrail.x0.a)=0.569
++ v(xtop.xrail.x0.b)=0.570 v(xtop.xrail.x0.n1)=0.275 v(xtop.xrail.x0.n2)=0.276
++ v(xtop.xrail.x0.t)=0.232 v(xtop.xrail.x0.nb)=0.183
 Vrst rst_n 0 0
 * input: two halves about VCM (a bench buffer of the VCM pin), 1 kohm a side
 Ecm cm 0 vcm 0 1

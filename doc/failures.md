@@ -847,7 +847,7 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   what it should do with a crash.
 - Bench: tester, make tester-mc (doc/results/tester_mc.txt).
 
-## 45. On the drawn core's view the planted filter fault's model bench stopped, so the fault went uncaught (model bench, simulation, not fixed)
+## 45. On the drawn core's view the planted filter fault's model bench stopped, so the fault went uncaught (model bench, simulation)
 
 - Symptom: the clean-clone CI run at 0e86afb (wigtrim.toml's gm3_core
   cell on the drawn core's extraction grouped by 8, C2's sides balanced)
@@ -863,11 +863,29 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   copy differ only in comparator B's drive taken from the filter run
   (172.9 against 172.8 mV, common mode 106 against 78 uV), with a 2 ns
   largest step and reltol 1e-4; a NaN stall of the kind of entries 40 and
-  43 is the likely mechanism (not traced with the shim). The operating
-  point failure at slow_cold was not traced.
-- Fix: none in this change; wigtrim.toml's gm3_core cell is schematic
-  again and the pending row gm3_core-layout-in-top names this.
-- Bench: model (the planted fault's copy in that CI run).
+  43 is the likely mechanism (not traced with the shim). The comparator
+  deck's IREF was an ideal 1 uA source alone at the pin, where the tester
+  and the top deck have the bench source's 1 Gohm and 1 pF (comp_delay's
+  reference source stalled the same way until it had them, entry 30). The top deck's
+  operating point at code 72 started, as every operating point does in
+  ngspice, from zero at every node, and at slow_cold gmin and source
+  stepping failed from there.
+- Fix (benches/model.py): the rail decks' IREF has the tester's 1 Gohm and
+  1 pF at the pin, and the top deck has f0_step's starting guesses for
+  IREF and the rail's inner nodes (typ values; they do not move the
+  solution). Hand runs of the faulty copy's decks: the comparator deck at
+  typ ran with the 1 Gohm and 1 pF (and with a 1 ns largest step; the
+  unchanged deck stopped at 2.0275 us as in CI); the top deck at slow_cold
+  ran with the starting guesses (the unchanged deck failed its operating
+  point at code 72 again). Whether the 1 pF removes the NaN's cause or
+  only moves the step sequence away from it is not shown. Then `signoff
+  run signoff/wigtrim.toml --only =spec --items=model_f0 -j 2` on the
+  grouped view: on the faulty copy model_f0 failed with a value at every
+  corner (8.44 to 9.67%, at most 3), so the fault is caught; on the good
+  copy it passed, the transistor f0 the same as at 0e86afb within 0.001%
+  and the model's error 0.39/0.61/0.55% at typ, slow_cold and fast
+  (0.44/0.65/0.60% before: the 1 pF at IREF is in the top's decks too).
+- Bench: model (the planted fault's copy; the same row on the good copy).
 
 ## 46. The HD3 deck at reltol 1e-3 stopped at fast (tester, simulation)
 
