@@ -322,6 +322,60 @@ class CodeAtEdges(unittest.TestCase):
             wm.code_at_edges(self.t, self.clk, [], 0.6, 0.0)
 
 
+class EdgePhase(unittest.TestCase):
+    """A 500 kHz clock (rising at 1, 3, 5, 7, 9 us) and a data square wave
+    shifted by a known time each way."""
+
+    def setUp(self):
+        self.t = np.linspace(0, 10e-6, 100001)
+        self.clk = np.where((self.t % 2e-6) < 1e-6, 0.0, 1.2)
+
+    def square(self, shift):
+        return np.where(((self.t - shift) % 2e-6) < 1e-6, 0.0, 1.2)
+
+    def test_known_lead_and_lag(self):
+        # data 100 ns early: leads by 2 pi 500k 100n = 0.31416 rad; late: lags
+        te, ph = wm.edge_phase(self.t, self.clk, self.square(-100e-9), 0.6, 500e3, 0.0)
+        self.assertEqual(len(te), 5)
+        np.testing.assert_allclose(ph, 0.314159, atol=2e-3)
+        te, ph = wm.edge_phase(self.t, self.clk, self.square(250e-9), 0.6, 500e3, 0.0)
+        np.testing.assert_allclose(ph, -0.785398, atol=2e-3)
+
+    def test_start_skips_edges(self):
+        te, ph = wm.edge_phase(self.t, self.clk, self.square(0.0), 0.6, 500e3, 4e-6)
+        np.testing.assert_allclose(te, [5e-6, 7e-6, 9e-6], atol=2e-10)
+
+    def test_missing_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_phase(self.t, self.clk, np.zeros_like(self.t), 0.6, 500e3, 0.0)
+        bad = self.square(0.0)
+        bad[7] = np.nan
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_phase(self.t, self.clk, bad, 0.6, 500e3, 0.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.edge_phase(self.t, self.clk, self.square(0.0), 0.6, 0.0, 0.0)
+
+
+class SettleCount(unittest.TestCase):
+    def test_known_counts(self):
+        r = [-280.0, 157.0, 4.7, -18.0, 3.3, 1.2, -0.6, 0.0]
+        self.assertEqual(wm.settle_count(r, 6.0), 5)   # -18 at m = 4 is the last over
+        self.assertEqual(wm.settle_count(r, 20.0), 3)
+        self.assertEqual(wm.settle_count([0.1, -0.2], 1.0), 1)
+        # the sign does not matter: the same sequence negated
+        self.assertEqual(wm.settle_count([-x for x in r], 6.0), 5)
+
+    def test_unsettled_garbled_fails(self):
+        with self.assertRaises(wm.MeasureError):
+            wm.settle_count([1.0, 0.5, 7.0], 6.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.settle_count([1.0, float("nan")], 6.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.settle_count([], 6.0)
+        with self.assertRaises(wm.MeasureError):
+            wm.settle_count([1.0], 0.0)
+
+
 class ReadFigures(unittest.TestCase):
     def write(self, text):
         fd, path = tempfile.mkstemp(suffix=".log")

@@ -285,6 +285,46 @@ def codes_before(t, bits, vth, t_end):
     return {code_of(bits, i, vth) for i in idx}
 
 
+def edge_phase(t, clk, d, vth, f, t_start):
+    """The phase a flip-flop sees at each rising clk edge after t_start:
+    phi = 2 pi f (t_clk - t_d) in radians, where t_d is the rising edge of d
+    nearest to t_clk (within half a period 1 / (2 f)); positive when d rose
+    first (d leads, the flip-flop samples 1). Returns (t_clk, phi), one row
+    an edge; an edge with no d edge within half a period fails."""
+    t, clk, d = _finite("edge_phase", t, clk, d)
+    if f <= 0:
+        raise MeasureError("edge_phase: the frequency must be positive")
+    ec = rising_edges(t, clk, vth)
+    ec = ec[ec > t_start]
+    ed = rising_edges(t, d, vth)
+    if ec.size == 0 or ed.size == 0:
+        raise MeasureError("edge_phase: no clock edge after the start, or no data edge")
+    half = 0.5 / f
+    phi = []
+    for e in ec:
+        k = int(np.argmin(np.abs(ed - e)))
+        if abs(ed[k] - e) >= half:
+            raise MeasureError(f"edge_phase: no data edge within half a period of the clock edge at {e:.6g} s")
+        phi.append(2 * math.pi * f * (e - ed[k]))
+    return ec, np.array(phi)
+
+
+def settle_count(residuals, tol):
+    """The first m (1-based) from which |residuals[m-1:]| all stay under
+    tol: the cycles after a step until the phase is settled within tol.
+    A sequence whose last value is not under tol has not settled in the
+    record, and fails."""
+    r = _finite("settle_count", residuals)[0]
+    if not tol > 0:
+        raise MeasureError("settle_count: the tolerance must be positive")
+    over = np.where(np.abs(r) >= tol)[0]
+    if over.size == 0:
+        return 1
+    if over[-1] == r.size - 1:
+        raise MeasureError("settle_count: not settled within the record")
+    return int(over[-1]) + 2
+
+
 def read_figures(path, need=()):
     """The `name = number` lines of a bench's printed output (one figure a
     line, as signoff reads them). Every name in `need` must be there."""
