@@ -206,14 +206,7 @@ def top_common():
             codes.append(f"V{bus}{k} {bus}s{k} 0 0\nR{bus}{k} {bus}s{k} {bus}{k} 100")
     for k in range(6):
         codes.append(f"Vq{k} qs{k} 0 0\nRq{k} qs{k} q{k} 100")
-    return f""".include {HEADER}
-.include {NETLIST}
-.include {ROOT}/spice/filter.spice
-.include {ROOT}/spice/wigtrim.spice
-.param vdd={VDD}
-Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
-+ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 q0 q1 q2 q3 q4 q5 wigtrim
-* demodulator load, 1 pF a side
+    return f"""{wb.top_instance(RUN, ROOT)}* demodulator load, 1 pF a side
 Clp outp 0 1p
 Cln outn 0 1p
 Vdd vdd 0 {VDD}

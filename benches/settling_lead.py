@@ -100,14 +100,7 @@ def deck(segs, tran):
                       for k in range(6))
     t_end = len(segs) * L / FREF + 4 * T_CHANGE
     return f"""settling_lead: the trim's search path on code sources, phase at the flip-flop
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/spice/filter.spice
-.include {ROOT}/spice/wigtrim.spice
-.param vdd={VDD}
-Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
-+ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 q0 q1 q2 q3 q4 q5 wigtrim
-Clp outp 0 1p
+{wb.top_instance(RUN, ROOT)}Clp outp 0 1p
 Cln outn 0 1p
 {qbits}
 Vdd vdd 0 {VDD}

@@ -141,14 +141,7 @@ def common(qcode):
     qbits = "\n".join(
         f"Vq{k} qs{k} 0 {VDD if (qcode >> k) & 1 else 0}\nRq{k} qs{k} q{k} 100" for k in range(6))
     return f"""* models of the corner, the leaf blocks, the upper levels
-.include {HEADER}
-.include {NETLIST}
-.include {ROOT}/spice/filter.spice
-.include {ROOT}/spice/wigtrim.spice
-.param vdd={VDD}
-Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
-+ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 q0 q1 q2 q3 q4 q5 wigtrim
-* demodulator load, 1 pF a side
+{wb.top_instance(RUN, ROOT)}* demodulator load, 1 pF a side
 Clp outp 0 1p
 Cln outn 0 1p
 * Q code pins through 100 ohm

@@ -30,6 +30,20 @@ class Run:
             fh.write("\n".join(lines) + "\n")
 
 
+def top_instance(run, root):
+    """The analog top as the whole-circuit benches hold it: the corner's
+    models and cells, the upper levels (spice/filter.spice and
+    spice/wigtrim.spice) and the instance Xtop on its pins' nets."""
+    return f""".include {run.header}
+.include {run.netlist}
+.include {root}/spice/filter.spice
+.include {root}/spice/wigtrim.spice
+.param vdd={run.vdd}
+Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
++ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 q0 q1 q2 q3 q4 q5 wigtrim
+"""
+
+
 def fig(name, value):
     """Print one figure as signoff reads it: `name = value`."""
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
