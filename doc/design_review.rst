@@ -633,33 +633,49 @@ what is still missed.
        600 CPU-s would need about 2.5 times fewer iterations a cycle or
        fewer cycles; no setting tried gives it. The HD3 deck's reltol 1e-3
        (30% fewer iterations at typ) stopped at fast in CI, so it stays at
-       1e-4; its record stays 6 + 4 cycles. The settling count a decision: the first bench
-       (settling_lead, branch h_settle, not merged) gave counts that
-       cannot be trusted (a lagging segment's last edge already sees the
-       next step; the tolerance was taken where the phase is flat;
-       seven-cycle segments resolve at most five; typ stopped, fast_hot
-       was not run), so rtl/trim_sar.sv keeps NS = 5 for every decision;
-       make tester-ref was not run at five corners
+       1e-4; its record stays 6 + 4 cycles. The settling count a decision, by the
+       rule of part 2 (cycles until the phase at the flip-flop stays within
+       a tenth of an LSB, plus one), from make settling-lead (the whole
+       analog top on code sources along the search path to each corner's
+       trimmed code, B's edge against A's, no mismatch; doc/results/
+       settling_lead.txt): the largest over the five corners is 7, 6, 5,
+       6, 5, 4, 3 for bits 5 to 0 and the rounding (slow sets most), and
+       with the first decision at 3 that is 39 cycles of settling against
+       today's 40: one cycle of the trim's 72, so rtl/trim_sar.sv keeps
+       NS = 5 for every decision (not built; the plan's reviewer, rows S1
+       to S13, found the measurement too narrow to build on). The same
+       runs show today's NS = 5 short of the rule at slow: bit 5's first
+       vote is taken 0.21 LSB from the settled phase (0.08 at the second),
+       at a decision four codes from its threshold. make tester-ref at the
+       five corners (8659dd8, schematic core): the same code and f0 at
+       typ, fast and slow_cold, one code apart at slow (90 against 91) and
+       fast_hot (94 against 93), so its target is missed at two corners;
+       which of the four differing settings moves those decisions was not
+       split (doc/tester_speed.md)
      - hand runs with a counting shim (doc/tester_speed.md); tester in CI
-       (cpu_trim_s, cpu_hd3_s)
+       (cpu_trim_s, cpu_hd3_s); make settling-lead and make tester-ref
    * - Y3
      - The drawn core is not the top's view
      - serious
-     - Not done. wigtrim.toml's gm3_core cell on the extraction with each
-       bit's exact parallel units merged into instances of at most 8
-       units (186 instances): f0_step's 30 seeds at typ met (max step
-       2.25-2.34%, min step 0.48-0.62%; a group of 8 draws one width
-       error for 8 units, about 2.8 times the drawn core's spread at the
-       63 -> 64 step). Its first CI run stopped startup at three corners:
-       C2's p side had 17.6 fF more wiring than its n side, now balanced
-       in the drawing (doc/failures.md, entries 41 and 42). Its second CI
-       run (0e86afb) passed every spec row (tester 0, 0, 0, 1, 0 retries),
-       but the planted fault filter_code_bus_slip went uncaught because
-       the faulty copy's model bench stopped (entry 45), and fast_hot
-       trimmed to +3.08%, over the stretch row. The cell is schematic
-       again; the pending row stays
-     - CI runs at 17a1a35 and 0e86afb; startup and f0_step by hand on the
-       view (entry 42)
+     - Done. wigtrim.toml's gm3_core cell carries the layout and the
+       extraction with each bit's exact parallel units merged into
+       instances of at most 8 units (186 instances; a group of 8 draws one
+       width error for 8 units, about 2.8 times the drawn core's spread at
+       the 63 -> 64 step); make test builds it. On the first try of this
+       view startup stopped at three corners (C2's p side had 17.6 fF more
+       wiring, balanced in the drawing, doc/failures.md entries 41 and 42);
+       on the second the planted fault filter_code_bus_slip went uncaught
+       because the faulty copy's model bench stopped (entry 45): the model
+       bench's rail decks now give IREF the tester's 1 Gohm and 1 pF and
+       its top deck f0_step's starting guesses. In the clean-clone CI run
+       at 915e621 every spec row passed on this view (f0_step over 30
+       seeds at typ 2.25-2.34%), all three planted faults were caught
+       (filter_code_bus_slip: model_f0 8.44-9.67% on the faulty copy) and
+       gm3_core-layout-in-top left signoff/pending. fast_hot trimmed to
+       +3.08% (code 95), over the stretch row's 3% (schematic core
+       +2.38%): signoff/pending row trim_f0_stretch-fast_hot
+     - CI runs at 17a1a35, 0e86afb and 915e621; the model row on the
+       faulty and the good copy by hand (entry 45)
    * - Y4
      - CI 199 CPU-min against 150
      - serious
@@ -681,3 +697,117 @@ what is still missed.
        trim (largest over each comparator's edges, and the median); five
        corners in CI
      - tester (vddt_ripple_a_mv, vddt_ripple_b_mv, vddt_ripple_median_mv)
+
+Review of the plan for a settling count a decision (S1 to S13)
+--------------------------------------------------------------
+
+The changed plan (NS one count a decision in trim_sar, each from the
+settling_lead bench: the cycles until the phase at the flip-flop stays
+within a tenth of an LSB, plus one; the first decision at least 3) went to
+one fresh reviewer, a helper given only the specification and the plan
+with the typ figures of the bench's first run. Its findings, worked here.
+The change was not built: over the five corners the counts sum to 39
+cycles against today's 40 (row Y2), so no row below guards a built part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - sev.
+     - fix, or the reason for none
+     - run that covers it
+   * - S1
+     - The slowest settling is not measured: a die that trims near 127 at
+       the slow, cold, 1.14 V end has the narrowest bandwidth, and +1 does
+       not cover a longer time constant
+     - serious
+     - Not built, so not needed now. The runs agree with the concern: the
+       residual falls by about 0.4 a cycle at slow against 0.35 at typ,
+       and slow sets the largest counts. A built change would take its
+       counts from the lowest-bandwidth case with a proportional margin
+     - make settling-lead (slow)
+   * - S2
+     - Half the search tree is not run: every target is 64 or above, so
+       bit 5's step down and paths into codes 40-63 are never simulated
+     - serious
+     - Not built. Paths to about 40 and to 127 at the slow and fast ends
+       would be needed before a count is cut
+     - none
+   * - S3
+     - The first decision is counted from power-up, not from the release
+       and the synchroniser, and without the +1
+     - serious
+     - No change needed while NS = 5 stays: the first decision's samples
+       come 1 + 2 + 5 cycles after the reference starts in the tester, and
+       the bench settles it within 3 to 6 from the reference's start. A
+       built change would define it from the tester's earliest release
+     - make settling-lead (b6 figures)
+   * - S4
+     - If the sign-off tester ran the first cut's all-7 counts, the built
+       counts would never be simulated
+     - serious
+     - None needed: the tester's own settings read NS from
+       rtl/trim_sar.sv; only tester_ref passes 7 (benches/tester.py)
+     - tester in CI
+   * - S5
+     - A DONE-cycle check cannot see a reversed packing of the counts or
+       votes read one edge early
+     - serious
+     - Not built. A built change needs unequal counts checked per decision
+       in the logic bench, with lead driven wrong before each count
+     - none
+   * - S6
+     - Rounding at code 127 would drive gm1 and gm3 at 128
+     - serious
+     - None needed: rtl/trim_sar.sv drives c, not c + 1, at 127
+       (at_top); the logic bench's path to 127 runs it
+     - logic bench in CI
+   * - S7
+     - The bench changes the code 100 ns after the zero crossing from ideal
+       sources; the logic changes it 1-2 ns after A's edge through the
+       code drivers
+     - minor
+     - Noted with the figures (0.03 cycles later); the code lines do pass
+       the top's own drivers (spice/wigtrim.spice). Not swept
+     - none
+   * - S8
+     - Ten-cycle segments cannot show counts above 7, and the product's
+       segments are NS + 3 long, so a decision inherits the last one's tail
+     - minor
+     - True of the bench: the path to 127 reached 8 (its LSB is 5.7 mrad
+       far from lock, row S9). A built change would need longer segments
+       and one run with the product's segment lengths
+     - make settling-lead (127 path)
+   * - S9
+     - A tenth of the local LSB is not a fixed phase: far from lock it is
+       tiny and inflates the count
+     - note
+     - Seen: the path to 127 at typ has an LSB of 5.7 mrad against 45-95
+       on the corners' own paths, and counts up to 8. The corners' counts
+       use the LSB at their own trimmed code
+     - make settling-lead
+   * - S10
+     - The model's settling is not compared with the transistors'
+     - minor
+     - Not built; the model's trim (trim-mc) uses NS = 5 as the
+       transistors do. A comparison of one path is work for the model's
+       trim check
+     - none
+   * - S11
+     - The saving is unproven and may vanish over corners
+     - minor
+     - Confirmed: 39 cycles against 40. NS stays 5
+     - make settling-lead
+   * - S12
+     - Comparator offsets and A-B delay dominate the 4% budget, not
+       settling
+     - note
+     - Known: doc/trim_budget.md's terms (a) and the offset; the trim's
+       spread over mismatch is the next work
+     - doc/trim_budget.md
+   * - S13
+     - Noise, supply and metastability need no change
+     - note
+     - None needed
+     - none

@@ -901,3 +901,19 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 - Fix: the HD3 deck is back at reltol 1e-4, with which it ran at every
   corner in every earlier CI run.
 - Bench: tester (CI at 1665d16).
+
+## 47. The settling bench's first run ended 'not settled' (settling_lead, measurement)
+
+- Symptom: the first run of benches/settling_lead.py at typ (path to code
+  76, 10 reference cycles a code) finished its transient (3,106 CPU-s on a
+  shared machine) and then stopped with 'settle_count: not settled within
+  the record'. In the phase record the last edge of the first segment read
+  -560.7 mrad where the eight edges before it read -639 +- 4.
+- Cause: the bench took a segment's settled phase from its last two edges
+  (9 and 10). At edge 10, comparator B's edge lags A's by about 200 ns
+  (-639 mrad), so it falls after the next code change (100 ns after the
+  reference's zero crossing): that edge already sees the next code.
+- Fix: the settled phase is the mean of edges 8 and 9, residuals are taken
+  at edges 1 to 7 (benches/settling_lead.py). The same record, read again
+  with the fix, gave every count; `make settling-lead` ran with it.
+- Bench: settling_lead (hand run at typ, then make settling-lead).

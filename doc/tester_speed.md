@@ -399,3 +399,80 @@ the third settings. In the CI run of the same commit fast_hot itself
 (no mismatch) ran its first try to code 95, +3.08%. Sample 4's +4.03% is
 over the specification's 4% on this view (the trim's spread over
 mismatch is the next work's subject).
+
+## The tester in CI on the drawn core's view (915e621)
+
+The clean-clone CI run at 915e621 (`bash .ci/run`, empty HOME), with
+wigtrim.toml's gm3_core cell on the drawn core's extraction grouped by 8;
+the machine also ran `make tester-ref` (five runs) and `make
+settling-lead` (six runs) during it, so its CPU-s are high against an
+unshared machine and its wall time (4,393 s) is not comparable:
+
+| corner | code | f0 error | trim_retries | trim CPU-s | HD3 CPU-s | tester CPU-s |
+|---|---|---|---|---|---|---|
+| typ | 76 | -0.01% | 0 | 1,594 | 219 | 1,858 |
+| slow | 92 | -0.46% | 0 | 1,581 | 233 | 1,845 |
+| fast | 64 | +1.20% | 0 | 1,562 | 216 | 1,796 |
+| slow_cold | 64 | -0.52% | 1 (the 5 ns try stopped at 73.03 us, as in the hand run on this view) | 2,536 | 225 | 2,787 |
+| fast_hot | 95 | +3.08% | 0 | 1,508 | 216 | 1,732 |
+
+The codes and f0 are those of the hand runs and of the CI run at 0e86afb
+on the same view; slow_cold's stop at 73.03 us repeats (the same deck
+stops at the same instant, doc/failures.md entry 40).
+
+## make tester-ref at the five corners (8659dd8)
+
+`make tester-ref` at 8659dd8 (schematic core: wigtrim.toml's gm3_core cell
+was schematic at that commit; the first cut's settings: supply ramp,
+backward Euler, reltol 1e-4, trtol 1, NS = 7, 82 cycles to DONE), the five
+corners side by side while other runs shared the machine (CPU-s high
+against an unshared machine). Records: doc/runs/tester_ref_*_8659dd8.txt.
+Beside them the tester of the clean-clone CI run at 0aed87c (the same
+circuit and view; 8659dd8 changed only the Makefile):
+
+| corner | code, first cut's settings | f0 error | code, tester (CI at 0aed87c) | f0 error | first cut's CPU-s (trim) |
+|---|---|---|---|---|---|
+| typ | 75 | +0.217% | 75 | +0.217% | 6,494 (6,077) |
+| slow | 90 | -1.070% | 91 | -0.132% | 6,433 (6,002) |
+| fast | 63 | +1.325% | 63 | +1.325% | 6,399 (5,974) |
+| slow_cold | 63 | -0.569% | 63 | -0.569% | 6,439 (6,003) |
+| fast_hot | 94 | +3.334% | 93 | +2.382% | 6,070 (5,631) |
+
+The same code and f0 within 0.001% at typ, fast and slow_cold; one code
+apart at slow and fast_hot, so the target (the same code and f0 within
+0.1% at every corner) is missed at two corners. At both, one decision lies
+within a fraction of a code of its threshold at the flip-flop: at slow
+f0(91) is 0.13% under the reference by AC and the first cut's settings kept
+90, at fast_hot f0(94) is 3.3% over it and they kept 94 where the tester
+stopped at 93 (the trim's own centre there is high by the filter's
+large-signal term, doc/trim_budget.md). The settings differ in four ways at
+once (start by a ramp or from the operating point, reltol, settling count,
+power window); which of them moves these two decisions was not split, so
+the settling count is not cleared as the cause. No run stopped
+(trim_retries 0 at every corner), at about four times the tester's CPU.
+
+## The settling count a decision, at the flip-flop (make settling-lead)
+
+`make settling-lead` with the bench of 8600da9 (its record,
+doc/results/settling_lead.txt, predates the commit name in its first
+line): the whole analog top on code sources stepping along the search path
+to each corner's trimmed code, ten reference cycles a code, the phase of
+B's edge against A's at each clock edge; schematic with the drawn gm3
+core's extraction grouped by 8, no mismatch; six runs side by side with
+other runs on the machine (about 2,200 CPU-s each, no stop).
+
+| count (cycles to a tenth of an LSB, + 1) | bit 6 (from the reference's start) | 5 | 4 | 3 | 2 | 1 | 0 | rounding | LSB, mrad |
+|---|---|---|---|---|---|---|---|---|---|
+| typ (path to 76) | 4 | 6 | 4 | 5 | 5 | 4 | 4 | 3 | 72.2 |
+| slow (92) | 6 | 7 | 6 | 5 | 6 | 5 | 4 | 3 | 60.2 |
+| fast (64) | 4 | 6 | 4 | 3 | 4 | 4 | 4 | 3 | 76.6 |
+| slow_cold (64) | 5 | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 94.9 |
+| fast_hot (95) | 6 | 5 | 5 | 4 | 4 | 4 | 3 | 2 | 44.7 |
+| typ, path to 127 | 7 | 8 | 7 | 8 | 6 | 6 | 5 | 2 | 5.7 |
+
+The largest over the five corners, with the first decision at 3, sums to
+39 cycles of settling against today's 8 x 5 = 40: per-decision counts would
+shorten the trim by one of its 72 cycles, so NS stays 5 (design review Y2
+and S1 to S13). The path to 127 is far from lock at typ (f0 about 690 kHz),
+where an LSB is 5.7 mrad of phase, so its counts are not those of a trim
+that lands there.
