@@ -61,16 +61,17 @@ samples there (make tester-mc, earlier run) +2.08 to +3.80%, mean + 3 sigma
 4.41%. The trim error budget of today's circuit is in
 doc/trim_budget.md.
 
-The drawn gm3 core is not yet the view of the gm3_core cell in the
-whole-circuit configuration (signoff/pending, gm3_core-layout-in-top). With
-Magic's extraction grouped into instances of at most 8 units (`make
-extract`; doc/gm3_core_layout.md) startup had stopped at three corners,
-traced to C2's p side carrying 17.6 fF more wiring than its n side and
-fixed in the drawing (doc/failures.md, entries 41 and 42). In the
-clean-clone CI run of that view at 0e86afb every spec row passed, but the
-planted fault filter_code_bus_slip went uncaught (its model bench stopped
-on the faulty copy, entry 45) and the stretch row trim_f0_stretch was
-missed at fast_hot (+3.08%), so the cell is schematic again.
+The gm3_core cell of the whole-circuit configuration is the drawn core:
+Magic's extraction with each bit's exact parallel units merged into
+instances of at most 8 units (`make extract`, built by `make test`;
+doc/gm3_core_layout.md), so every whole-circuit figure here (the tester's
+too) is of the schematic with the drawn gm3 core's extraction. Grouping
+keeps the netlist electrically the same, but the kit draws one width error
+an instance, so its mismatch spread at the 63 -> 64 step is about 2.8
+times the drawn core's one draw a unit (signoff/gm3_core.toml judges the
+unmerged extraction alone). On this view fast_hot trims to +3.08%, over the
+stretch row's 3% (signoff/pending, trim_f0_stretch-fast_hot; +2.38% with
+the schematic core).
 
 ## Run time
 
