@@ -8,7 +8,8 @@ SPEC_DIR is the `spec` folder of a signoff run of signoff/wigtrim.toml
 run folders: tester/CORNER/ (bode.dat, trim.dat, hd3.dat, noise.dat and the
 tester's printed figures in command.log) and f0_step/typ*/ (run.log with one
 'f0_at_code CODE KHZ' line a code). OUT_DIR defaults to doc/plots. Every
-plot is of the schematic (the tester's runs and f0_step in wigtrim.toml).
+plot is of wigtrim.toml's view (the tester's runs and f0_step there): the
+schematic with the gm3 core from the drawn core's extraction grouped by 8.
 
 Writes: bode.png (OUT/IN at the trimmed codes, every corner), trim.png (the
 code in use against reference cycles from the release), f0_code.png (the
@@ -106,7 +107,7 @@ def main(spec, out):
     ax2.set_ylabel("phase, degrees")
     ax2.set_xlabel("frequency, kHz")
     ax2.grid(True, which="both", lw=0.3)
-    ax1.set_title("OUT/IN after both trims (tester, schematic)", fontsize=9)
+    ax1.set_title("OUT/IN after both trims (tester, schematic, gm3 core extracted)", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "bode.png"), dpi=90)
     plt.close(fig)
@@ -122,7 +123,7 @@ def main(spec, out):
         ax.step(n, codes, where="post", label=f"{c} (ends at {int(figs[c]['code'])})")
     ax.set_xlabel("reference cycles after the release of RST_N")
     ax.set_ylabel("f0 code in use (CODE_OUT)")
-    ax.set_title("On-chip f0 trim from reset, 60 mV reference (tester, schematic)", fontsize=9)
+    ax.set_title("On-chip f0 trim from reset, 60 mV reference (tester, schematic, gm3 core extracted)", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -144,7 +145,7 @@ def main(spec, out):
     ax.plot(code, f0[code == 72][0] * code / 72, "k--", lw=0.8, label="proportional to the code through 72")
     ax.set_xlabel("f0 code")
     ax.set_ylabel("gm3/(2 pi C2), kHz")
-    ax.set_title(f"gm3 integrator against the code, {len(logs)} run(s) of f0_step at typ, mismatch samples (schematic)", fontsize=9)
+    ax.set_title(f"gm3 integrator against the code, {len(logs)} run(s) of f0_step at typ, mismatch samples (gm3 core extracted, grouped by 8)", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -169,7 +170,7 @@ def main(spec, out):
     ax.set_xlabel("harmonic of f0")
     ax.set_ylabel("dBc")
     ax.set_title(f"OUTP-OUTN, 20 mV at f0 = {f0 / 1e3:.1f} kHz, {c}: HD3 {lev[2]:.1f} dBc "
-                 f"(tester, schematic, last {ncyc} cycles)", fontsize=8)
+                 f"(tester, schematic, gm3 core extracted, last {ncyc} cycles)", fontsize=8)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "hd3.png"), dpi=90)
@@ -183,7 +184,7 @@ def main(spec, out):
         ax.loglog(fn / 1e3, dn * 1e9, label=f"{c}: {tot:.1f} uVrms, 1 kHz-5 MHz")
     ax.set_xlabel("frequency, kHz")
     ax.set_ylabel("OUTP-OUTN noise, nV/sqrt(Hz)")
-    ax.set_title("Output noise at the trimmed codes (.noise estimate, tester, schematic)", fontsize=9)
+    ax.set_title("Output noise at the trimmed codes (.noise estimate, tester, schematic, gm3 core extracted)", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
