@@ -29,24 +29,25 @@ the 6-bit Q code from the peak gain (two-point step).
 
 The datasheet, doc/datasheet.md, has every figure with its run and view:
 per corner, per block row, the model against the transistors, mismatch,
-crossings, area and the trim procedure (its figures are still those of
-the CI run at bd21606). The table below is the tester's (the production
-sequence on the whole circuit at transistor level, schematic, no
-mismatch) in the last clean-clone CI run (`bash .ci/run` with an empty
-HOME at commit 6dee643, 8 cores: `signoff run signoff/wigtrim.toml`
+crossings, area and the trim procedure. The table below is the tester's
+(the production sequence on the whole circuit at transistor level: the
+schematic with the gm3 core from the drawn core's extraction grouped by 8,
+no mismatch) in the last clean-clone CI run (`bash .ci/run` with an empty
+HOME at commit 186edc3, 8 cores: `signoff run signoff/wigtrim.toml`
 SIGNOFF PASS, all 20 spec items and its 3 planted faults;
 `signoff run signoff/gm3_core.toml` SIGNOFF PASS: DRC, LVS, pex, the
-f0_step rows on the extracted drawn core over 30 seeds and both planted
-layout faults). Limits are the specification's; every binding row is met
-at every corner.
+f0_step rows on the unmerged extracted drawn core over 30 seeds and both
+planted layout faults). Limits are the specification's; every binding row
+is met at every corner; the stretch row trim_f0_stretch is missed at
+fast_hot (signoff/pending).
 
 | corner | code | cycles | f0 error (signed) | Q | Q code | HD3 at f0, 20 mV | noise, uVrms (.noise estimate) | power, mW | VDDT ripple at A / B edges, mV | tester CPU-s | trim_retries |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | +0.22% | 2.98 | 32 | -58.7 dBc | 114.7 | 0.158 | 15.0 / 8.3 | 1,601 | 0 |
-| slow | 91 | 66 | -0.13% | 2.97 | 37 | -57.0 dBc | 118.5 | 0.155 | 14.7 / 9.2 | 1,614 | 0 |
-| fast | 63 | 66 | +1.33% | 3.02 | 27 | -60.3 dBc | 112.6 | 0.158 | 19.5 / 19.5 | 2,088 | 1 |
-| slow_cold | 63 | 66 | -0.57% | 2.93 | 30 | -56.9 dBc | 114.1 | 0.153 | 20.6 / 20.6 | 1,673 | 0 |
-| fast_hot | 93 | 66 | +2.38% | 2.95 | 34 | -59.3 dBc | 114.7 | 0.144 | 13.7 / 6.8 | 1,524 | 0 |
+| typ | 76 | 66 | -0.01% | 2.96 | 33 | -58.8 dBc | 113.2 | 0.158 | 15.4 / 8.6 | 1,885 | 0 |
+| slow | 92 | 66 | -0.46% | 2.96 | 38 | -57.0 dBc | 117.3 | 0.155 | 15.0 / 8.9 | 1,897 | 0 |
+| fast | 64 | 66 | +1.20% | 3.00 | 28 | -60.5 dBc | 110.8 | 0.159 | 15.3 / 15.3 | 1,846 | 0 |
+| slow_cold | 64 | 66 | -0.52% | 3.00 | 30 | -56.9 dBc | 113.6 | 0.153 | 16.2 / 16.2 | 2,822 | 1 |
+| fast_hot | 95 | 66 | +3.08% | 2.96 | 35 | -59.6 dBc | 113.6 | 0.145 | 14.0 / 8.1 | 1,766 | 0 |
 | limit | 40-127 | <= 96 | within 4% (stretch 3%) | 2.7-3.3 | | <= -36 (stretch -45) | <= 150 | <= 0.3 (typ) | (recorded) | plan: 600 | plan: 0 |
 
 VDDT ripple: VDDT's largest peak-to-peak from 20 ns before to 80 ns after
@@ -55,10 +56,11 @@ an edge of comparator A (ref_sq) or comparator B (out_sq) during the trim
 are also where the code changes at decisions). Where A and B show the
 same figure, the largest window holds an edge of each.
 
-Open (doc/datasheet.md, section 9; doc/design_review.rst, Y1-Y5): trimmed
-f0 at fast_hot is +2.38% against the plan's 2% aim, and over 11 mismatch
-samples there (make tester-mc, earlier run) +2.08 to +3.80%, mean + 3 sigma
-4.41%. The trim error budget of today's circuit is in
+Open (doc/datasheet.md, section 9; doc/design_review.rst, Y1-Y5 and S1-S13):
+trimmed f0 at fast_hot is +3.08% on this view (+2.38% with the schematic
+core), over the stretch row's 3% and the plan's 2% aim; over 11 mismatch
+samples there on the schematic core (make tester-mc, an earlier run)
++2.08 to +3.80%, mean + 3 sigma 4.41%. The trim error budget is in
 doc/trim_budget.md.
 
 The gm3_core cell of the whole-circuit configuration is the drawn core:
@@ -77,26 +79,37 @@ the schematic core).
 
 The tester is the critical path of CI: its trim transient (the operating
 point in reset, release, 66 reference cycles of the trim, a two-cycle power
-window: 146 us of circuit time with about 660 PSP devices and the logic in
-d_cosim) takes most of its time. In the CI run at 6dee643 the tester took
-1,524 to 2,088 CPU-s a corner (table above), so the plan's 600 CPU-s is
-missed, and CI took 2,425 s (40 minutes) of wall time and 219.1 CPU-min
-(user 217.1, system 2.0, from `times`) on 8 cores: over the 150 CPU-min
-that a 2-core machine needs and over the 30-minute aim.
+window: 146 us of circuit time with about 780 PSP devices on this view and
+the logic in d_cosim) takes most of its time. In the CI run at 186edc3 the
+tester took 1,766 to 2,822 CPU-s a corner (table above; about 17% more
+than on the schematic core, whose last CI run at 0aed87c took 1,462 to
+1,935), so the plan's 600 CPU-s is missed, and CI took 3,414 s (57 minutes)
+of wall time and 248.9 CPU-min (user 247.0, system 1.9, from `times`) on 8
+cores, with `make tester-mc` (six runs) sharing the machine for its last
+half hour: over the 150 CPU-min that a 2-core machine needs and over the
+30-minute aim. On the schematic core (CI at 0aed87c, an unshared machine)
+it was 2,234 s and 204.8 CPU-min. Besides the tester (about 170 CPU-min of
+it here), signoff/gm3_core.toml's f0_step over 30 seeds on the unmerged
+extraction, run twice (the row and its planted fault, 46-50 CPU-s a seed;
+in a hand run of one seed 35 of its 43 s of analysis were the device
+evaluations of the 89 operating points' 3,011 Newton iterations), takes
+about 48.
 A trim at the fast settings (backward Euler, reltol 1e-3, largest step
-5 ns) costs about 1,050-1,250 CPU-s on an unshared machine; about three
-quarters of its iterations lie at the comparators' edges
-(doc/tester_speed.md). In some runs it stops with 'timestep too small' on
-a NaN made inside a Newton iterate, and is then run again whole, first
-with a 20 ns step, then at reltol 3e-4 (trim_retries; in that run only
-fast needed a second try, where the earlier 20 ns first try had stopped
-at typ, slow_cold and fast_hot). The stops are traced in doc/failures.md,
-entries 40 and 43: a step that begins while a comparator's inverter chain
-or the flip-flop's latch is mid-transition throws Newton's iterate to
-kilovolts, the kit's PSP103 (OSDI, no voltage limiting) returns NaN and
-ngspice retries from there; they are not removed.
-doc/tester_speed.md has the profile, every variant tried and the
-side-by-side figures of `make tester-ref`.
+5 ns) costs about 1,050-1,250 CPU-s on an unshared machine with the
+schematic core; about three quarters of its iterations lie at the
+comparators' edges (doc/tester_speed.md). In some runs it stops with
+'timestep too small' on a NaN made inside a Newton iterate, and is then run
+again whole, first with a 20 ns step, then at reltol 3e-4 (trim_retries; in
+the run above slow_cold stopped at 73.03 us, as every run of that deck
+does). The stops are traced in doc/failures.md, entries 40 and 43: a step
+that begins while a comparator's inverter chain or the flip-flop's latch is
+mid-transition throws Newton's iterate to kilovolts, the kit's PSP103
+(OSDI, no voltage limiting) returns NaN and ngspice retries from there;
+they are not removed. A settling count a decision (make settling-lead)
+would save one of the trim's 72 cycles, so the logic keeps 5 for every
+decision. doc/tester_speed.md has the profile, every variant tried, the
+settling counts and the side-by-side figures of `make tester-ref` at the
+five corners.
 
 ## Set-up and test
 
@@ -112,7 +125,7 @@ Other targets: `make model` (the model bench at five corners), `make logic`
 over 1,000 mismatch draws), `make tester-mc` (the tester over mismatch
 samples), `make crossings` (each block's shortest bench at the crossing
 corners), the trim budget's `make large-signal`, `gm-swing`, `nqs`,
-`comp-delay`, `settling`, and `make datasheet` (the datasheet's plots from the
+`comp-delay`, `settling`, `make settling-lead` (the settling count each trim decision needs, at the phase flip-flop), `make tester-ref` (the tester with the first cut's settings), and `make datasheet` (the datasheet's plots from the
 last sign-off run; needs matplotlib). Recorded targets write doc/results/.
 
 The project needs the sign-off command `signoff` (on PATH), with ngspice 45,

@@ -2,7 +2,10 @@
 
 Every figure here names the run that made it and its view: **schematic**
 (hand-written SPICE of every block, estimated wire loads), **extracted**
-(the drawn gm3 core with Magic's capacitance) or **model** (the real-number
+(the drawn gm3 core with Magic's capacitance), **top view** (the schematic
+with the gm3 core from the drawn core's extraction grouped into instances
+of at most 8 units: signoff/wigtrim.toml's view since 915e621, so every
+whole-circuit figure of the CI run) or **model** (the real-number
 SystemVerilog model). "CI run" is the clean-clone run of `bash .ci/run`
 named in section 5; its benches are those of signoff/wigtrim.toml and
 signoff/gm3_core.toml. Noise is a .noise estimate.
@@ -118,21 +121,21 @@ circuit at transistor level, with rtl/trim_sar.sv in ngspice's d_cosim.
 
 ## 5. Results per corner
 
-The CI run: `bash .ci/run` in a clean clone of commit bd21606 with an
-empty HOME on 8 cores (3,690 s of wall time, 277 CPU-min), which runs
-`signoff run` on signoff/wigtrim.toml (every row of the specification;
-SIGNOFF PASS: all 20 spec items and its 3 planted faults) and on
+The CI run: `bash .ci/run` in a clean clone of commit 186edc3 with an
+empty HOME on 8 cores (3,414 s of wall time, 248.9 CPU-min; `make
+tester-mc` shared the machine for its last half hour), which runs `signoff
+run` on signoff/wigtrim.toml (every row of the specification; SIGNOFF
+PASS: all 20 spec items and its 3 planted faults) and on
 signoff/gm3_core.toml (the drawn core; SIGNOFF PASS: DRC, LVS, pex, the
-f0_step rows on the extracted core over 30 seeds, both layout faults
-caught). Sections 5.2 and 5.3 quote the run at 3613d3c; a diff of
-doc/results/signoff_values.md between the two runs shows the same block and
-model rows to the digits those sections give (f0_step's deck changed with
-the same figures, doc/failures.md entry 36); only the tester's rows moved.
+f0_step rows on the unmerged extracted core over 30 seeds, both layout
+faults caught). signoff's own notes and doc/results/signoff_values.md label
+the tester's rows 'schematic'; its list of cells simulated from the netlist
+leaves gm3_core out, which is simulated from the grouped extraction.
 
-### 5.1 Whole circuit, schematic (tester; CI run)
+### 5.1 Whole circuit, top view (tester; CI run)
 
 Bench tester: the production sequence of section 4 on the whole circuit at
-transistor level (schematic, no mismatch). The trim's f0 is read after the
+transistor level (top view, no mismatch). The trim's f0 is read after the
 Q step (peak of OUT/IN by AC at the final codes); Q is f0 over the -3 dB
 width; HD3 at f0 for a 20 mV differential peak input; noise from 1 kHz to
 5 MHz at OUTP-OUTN (.noise estimate at the trimmed codes); power from VDD
@@ -140,21 +143,21 @@ after DONE (the code held, the 60 mV reference still applied).
 
 | corner | code | cycles to DONE | f0, kHz | f0 error | Q code | Q | peak gain | HD3, dBc | noise, uVrms | power, mW | tester CPU-s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 75 | 66 | 501.08 | +0.22% | 32 | 2.98 | 3.01 | -58.7 | 114.7 | 0.158 | 3,397 (three tries) |
-| slow | 91 | 66 | 499.34 | -0.13% | 37 | 2.97 | 3.03 | -57.0 | 118.5 | 0.154 | 1,605 |
-| fast | 63 | 66 | 506.63 | +1.33% | 27 | 3.02 | 3.04 | -60.3 | 112.6 | 0.158 | 1,616 |
-| slow_cold | 63 | 66 | 497.16 | -0.57% | 30 | 2.93 | 2.96 | -56.9 | 114.1 | 0.153 | 3,382 (three tries) |
-| fast_hot | 93 | 66 | 511.91 | +2.38% | 34 | 2.95 | 2.98 | -59.3 | 114.7 | 0.144 | 2,297 (two tries) |
+| typ | 76 | 66 | 499.93 | -0.01% | 33 | 2.96 | 2.98 | -58.8 | 113.2 | 0.158 | 1,885 |
+| slow | 92 | 66 | 497.71 | -0.46% | 38 | 2.96 | 3.00 | -57.0 | 117.3 | 0.155 | 1,897 |
+| fast | 64 | 66 | 506.01 | +1.20% | 28 | 3.00 | 2.99 | -60.5 | 110.8 | 0.159 | 1,846 |
+| slow_cold | 64 | 66 | 497.41 | -0.52% | 30 | 3.00 | 3.01 | -56.9 | 113.6 | 0.153 | 2,822 (two tries) |
+| fast_hot | 95 | 66 | 515.39 | +3.08% | 35 | 2.96 | 2.98 | -59.6 | 113.6 | 0.145 | 1,766 |
 | limit | 40 to 127 | at most 96 | | within 4% (stretch 3%) | | 2.7 to 3.3 | | at most -36 (stretch -45) | at most 150 | at most 0.3 (typ) | |
 
 DONE rose without ERR at every corner; the phase flip-flop changed only
 just after reference edges (lead_glitches 0). "tries": the trim's
 transient stopped with 'timestep too small' (a NaN inside a Newton iterate,
-doc/failures.md, entry 38) and was run again whole, first with a 10 ns
-step, then at reltol 3e-4. slow lands on code 91 (-0.13%) where the run at
-3613d3c landed on 90 (-1.07%): since then the trim's operating point holds
-the reset code, and that corner's rounding decision is marginal. Every figure of the
-specification at every corner, as signoff read them, is in
+doc/failures.md, entries 40 and 43; at slow_cold at 73.03 us, as every run
+of that deck) and was run again whole with a 20 ns largest step. fast_hot
+lands at +3.08%, over the stretch row's 3% (signoff/pending); with the
+schematic core it landed at +2.38% (code 93, CI run at 0aed87c). Every
+figure of the specification at every corner, as signoff read them, is in
 doc/results/signoff_values.md (generated from the same run).
 
 ### 5.2 Rows on blocks (CI run)
@@ -162,10 +165,10 @@ doc/results/signoff_values.md (generated from the same run).
 | row | figure | limit | run, view |
 |---|---|---|---|
 | rail_stability | phase margin 71.3 to 83.7 degrees (both loads, five corners) | at least 45 | rail_loop, schematic |
-| startup | settled within 4.9 us (five corners; includes code 127, QCODE 0 from a disturbed common mode) | at most 20 us | startup, schematic |
+| startup | settled within 5.0 us (five corners; includes code 127, QCODE 0 from a disturbed common mode) | at most 20 us | startup, top view |
 | rail_replica_headroom | replica current at 1.14 V within 0.67% of 1.26 V | at most 2% (slow_cold) | rail_headroom, schematic |
 | comp_offset | sigma 1.348 mV over 30 seeds | at most 2.5 mV | comp_offset, typ, schematic |
-| f0_step / f0_monotonic | largest step 2.25 to 2.80%, smallest 0.007 to 0.625% (30 seeds) | at most 3%, above 0 | f0_step, typ, schematic (each bit one device: pessimistic, section 6) |
+| f0_step / f0_monotonic | largest step 2.25 to 2.34%, smallest 0.476 to 0.622% (30 seeds) | at most 3%, above 0 | f0_step, typ, top view's core (extraction grouped by 8: eight units a width draw, section 6) |
 | f0_step / f0_monotonic, drawn core | largest step 2.26 to 2.31%, smallest 0.586 to 0.627% (30 seeds) | at most 3%, above 0 | f0_step, typ, extracted (signoff/gm3_core.toml: DRC clean, LVS matched) |
 | logic_bench | 0 failures of 14 cases, reset test included | 0 | logic (Icarus, around the model) |
 | flow_setup, flow_hold, flow_route | setup slack 16.38 ns, hold slack 0.127 ns (worst of slow and fast with a 5% derate), 0 routing violations | at least 0, at least 0, 0 | flow (ORFS, sg13g2_stdcell) |
@@ -185,16 +188,16 @@ Bench model: block runs at the corner give the model's parameters (each
 bit's gm and its gate capacitance on and off, the node banks, the
 comparators' delays at their own inputs, the large-signal term); the model
 (model/wigtrim_model.sv in Icarus) and the transistor filter (AC of the
-analog top) give f0 as the peak of |V1/V(INP,INN)| at codes 48, 72 and 112,
-QCODE 32.
+analog top, top view) give f0 as the peak of |V1/V(INP,INN)| at codes 48,
+72 and 112, QCODE 32.
 
 | corner | f0 at 48, kHz (transistors / model) | at 72 | at 112 | worst error | bench CPU-s |
 |---|---|---|---|---|---|
-| typ | 338.84 / 339.11 | 483.77 / 483.26 | 700.24 / 696.98 | 0.47% | 57 |
-| slow | 286.56 / 287.10 | 411.16 / 411.24 | 599.66 / 597.81 | 0.31% | 65 |
-| fast | 395.92 / 395.86 | 561.99 / 560.72 | 806.35 / 801.25 | 0.63% | 75 |
-| slow_cold | 390.21 / 389.77 | 555.18 / 553.55 | 798.75 / 793.34 | 0.68% | 110 |
-| fast_hot | 284.59 / 287.13 | 410.30 / 411.46 | 602.11 / 600.37 | 0.89% | 39 |
+| typ | 334.64 / 335.22 | 478.04 / 477.98 | 692.56 / 689.88 | 0.39% | 104 |
+| slow | 283.21 / 283.94 | 406.48 / 406.89 | 593.29 / 591.88 | 0.25% | 96 |
+| fast | 390.81 / 391.15 | 555.07 / 554.38 | 797.26 / 792.90 | 0.55% | 80 |
+| slow_cold | 385.02 / 384.91 | 548.13 / 546.99 | 789.43 / 784.64 | 0.61% | 188 |
+| fast_hot | 281.53 / 284.14 | 406.25 / 407.34 | 596.10 / 594.67 | 0.93% | 50 |
 | limit | | | | at most 3% (aim 1%) | plan 120 |
 
 The model's large-signal term is not matched to the transistors' trim
@@ -227,10 +230,10 @@ resonance), 1.5 to 5 MHz 53.6 uVrms.
 | figure | value | run, view |
 |---|---|---|
 | comparator offset, sigma over 30 seeds | 1.348 mV (limit 2.5 mV) | comp_offset, typ, schematic (CI run) |
-| largest / smallest f0 step, codes 40-127, 30 seeds | 2.25 to 2.80% / 0.007 to 0.625% (limits 3% and above 0) | f0_step, typ, schematic (CI run, signoff/wigtrim.toml) |
+| largest / smallest f0 step, codes 40-127, 30 seeds | 2.25 to 2.34% / 0.476 to 0.622% (limits 3% and above 0) | f0_step, typ, top view's core: extraction grouped by 8 (CI run, signoff/wigtrim.toml); with one device a bit (the schematic, CI run at 0aed87c) 2.25 to 2.80% / 0.007 to 0.625% |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.26 to 2.31% / 0.586 to 0.627% | f0_step, typ, extracted drawn core (CI run, signoff/gm3_core.toml) |
 | trimmed f0 error over 1,000 draws at fast_hot | mean -1.19%, sigma 0.44%, 3-sigma 2.52% about zero; yield 100% within 4% and within 3% (model's own nominal -1.12%, code 89) | make trim-mc (model, parameters from the model bench's fast_hot block runs; unit gm sigma 1.1%, comparator offset sigma 1.35 mV); doc/results/trim_mc.txt |
-| trimmed f0 error, tester, fast_hot | no mismatch +2.38% (code 93, Q code 34); 11 mismatch samples: +2.08 to +3.80%, mean +2.95%, sample sigma 0.49% (codes 92 to 95); mean + 3 sigma 4.41% | `make tester-mc MC_SAMPLES=14` (schematic, the whole production sequence a sample; doc/results/tester_mc.txt): the nominal run and 11 of the 14 samples finished; samples 7, 12 and 14 were stopped unfinished to free the machine for CI; 1,222 to 2,234 CPU-s a sample |
+| trimmed f0 error, tester, fast_hot, schematic core | no mismatch +2.38% (code 93, Q code 34); 11 mismatch samples: +2.08 to +3.80%, mean +2.95%, sample sigma 0.49% (codes 92 to 95); mean + 3 sigma 4.41% | `make tester-mc MC_SAMPLES=14` (schematic, the whole production sequence a sample; doc/results/tester_mc.txt): the nominal run and 11 of the 14 samples finished; samples 7, 12 and 14 were stopped unfinished to free the machine for CI; 1,222 to 2,234 CPU-s a sample |
 
 The trim's spread from mismatch at fast_hot: the tester over 11 mismatch
 samples (schematic) gives a mean of +2.95% and a sample sigma of 0.49%,
@@ -307,31 +310,30 @@ after that fix). The comparator's delay difference between a 60 mV and a
 Every binding row of the specification is met in the CI run at every
 corner (section 5). What is open:
 
-- signoff/pending, gm3_core-layout-in-top: the figures here are of the
-  schematic core. With the drawn core's extraction grouped into instances
-  of at most 8 units (`make extract`) as the gm3_core cell of
-  signoff/wigtrim.toml, and C2's two sides carrying equal wiring
-  (doc/failures.md, entry 42: 17.6 fF more on one side had stopped startup
-  at three corners), the CI run at 0e86afb passed every spec row but not
-  the planted fault filter_code_bus_slip (its model bench stopped on the
-  faulty copy, entry 45), and the trimmed f0 at fast_hot was +3.08%
-  (code 95) against +2.38% on the schematic. The core is signed off alone
-  in signoff/gm3_core.toml, on the unmerged extraction.
-- Trim accuracy at fast_hot: +2.38% without mismatch against the plan's 2%
-  aim (design review W1: the filter's own large-signal shift at the trim's
-  swing, doc/trim_budget.md); over 11 mismatch samples +2.08 to +3.80%,
-  mean + 3 sigma 4.41% (section 6). A change that lowers V1's swing during
-  the trim (gm1 at 3/8 of the code) was reviewed and not built (design
-  review X1 to X12).
-- The tester's code at a corner whose rounding decision lies near its
-  window's edge depends on the solver settings: at fast_hot the first cut's
-  settings give code 94 (+3.33%) against the tester's 93
-  (doc/tester_speed.md).
+- signoff/pending, trim_f0_stretch-fast_hot: on the top view (the drawn
+  core's extraction grouped by 8) fast_hot trims to +3.08% (code 95), over
+  the stretch row's 3% (binding 4% met); with the schematic core +2.38%
+  (code 93). The grouped view's mismatch is eight units a width draw: at
+  the 63 -> 64 step about 2.8 times the drawn core's spread (one draw a
+  unit); the core is signed off alone in signoff/gm3_core.toml on the
+  unmerged extraction.
+- Trim accuracy at fast_hot against the plan's 2% aim (design review W1:
+  the filter's own large-signal shift at the trim's swing,
+  doc/trim_budget.md); over 11 mismatch samples on the schematic core
+  +2.08 to +3.80%, mean + 3 sigma 4.41% (section 6). A change that lowers
+  V1's swing during the trim (gm1 at 3/8 of the code) was reviewed and not
+  built (design review X1 to X12).
+- The tester's code at a corner where a decision lies near its threshold
+  depends on the solver settings: `make tester-ref` at the five corners
+  (schematic core, 8659dd8) gives the tester's code at typ, fast and
+  slow_cold, and one code apart at slow (90, -1.07%, against 91) and
+  fast_hot (94, +3.33%, against 93) (doc/tester_speed.md).
 - The Q step moves f0 by about -0.19% a Q code (design review V6); the
   tester's f0 figures are after the Q step and include it.
-- Tester run time above the plan's 600 CPU-s a corner (design review W3);
+- Tester run time above the plan's 600 CPU-s a corner (design review W3,
+  Y2; 1,766 to 2,822 CPU-s in the CI run) and CI above 150 CPU-min (Y4);
   the trim transient stops in some runs on a NaN inside a Newton iterate
-  (doc/failures.md, entry 38) and is run again, first with a 10 ns step,
-  then at reltol 3e-4.
+  (doc/failures.md, entries 38, 40 and 43) and is run again, first with a
+  20 ns largest step, then at reltol 3e-4.
 - The model's large-signal term is not matched to the transistors' trim
   (model/README.md); model_f0 compares small-signal f0.
