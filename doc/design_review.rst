@@ -613,7 +613,10 @@ what is still missed.
        slow_cold, the flip-flop as a digital cell ran at typ only. The
        tester's first try is now 5 ns with 20 ns as its first retry; in
        the CI run at 6dee643 trim_retries was 0 at four corners and 1 at
-       fast. The retries stay, so trim_retries is not 0 at every corner.
+       fast; on the top view (the drawn core's grouped extraction, CI at
+       915e621 and 186edc3) 0 at four corners and 1 at slow_cold, whose
+       first try stops at 73.03 us in every run. The retries stay, so
+       trim_retries is not 0 at every corner.
        make tester-mc MC_SAMPLES=10 ran on the grouped drawn-core view
        only, unfinished: the first try finished in 6 of 9 samples
        (doc/tester_speed.md); on the schematic it was not run
@@ -679,14 +682,15 @@ what is still missed.
    * - Y4
      - CI 199 CPU-min against 150
      - serious
-     - Not met. The trim's retries cost most at the corners that stop
-       (a stopped try and a slower retry); the 5 ns first try stops at
-       fewer corners. A clean trim costs about 1,050-1,250 CPU-s on the
-       schematic (about 17% more on the drawn core's view), so the tester
-       alone is near 100 CPU-min at five corners, and gm3_core's
-       sign-off (30 seeds on the unmerged extraction and its fault's 30)
-       about 40. .ci/run prints its CPU time; the last run's figure is in
-       the README
+     - Not met. CI at 186edc3 on the top view: 248.9 CPU-min and 3,414 s
+       (make tester-mc shared its last half hour); on the schematic core
+       (0aed87c, unshared) 204.8 CPU-min and 2,234 s. The tester is about
+       170 CPU-min of it (1,766-2,822 CPU-s a corner; the grouped core
+       adds about 17% a trim, and one retry adds about 1,000 CPU-s), and
+       signoff/gm3_core.toml's f0_step over 30 seeds on the unmerged
+       extraction, row and planted fault, about 48 (46-50 CPU-s a seed,
+       most of it the 89 operating points' Newton iterations). The view
+       costs more than part 2 saved: no cheaper trim was found (Y2)
      - .ci/run (times)
    * - Y5
      - VDDT's ripple at the comparator edges is not measured in the whole
