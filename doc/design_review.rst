@@ -617,9 +617,11 @@ what is still missed.
        915e621 and 186edc3) 0 at four corners and 1 at slow_cold, whose
        first try stops at 73.03 us in every run. The retries stay, so
        trim_retries is not 0 at every corner.
-       make tester-mc MC_SAMPLES=10 ran on the grouped drawn-core view
-       only, unfinished: the first try finished in 6 of 9 samples
-       (doc/tester_speed.md); on the schematic it was not run
+       make tester-mc MC_SAMPLES=10 on the top view (c891f18, recorded in
+       doc/results/tester_mc.txt): the first try finished in 7 of 10
+       samples, and ngspice aborted the nominal run with a corrupted heap
+       (doc/failures.md, entry 44). Mismatch spread: mean +2.75%, sigma
+       0.74%, largest +4.03%
      - hand runs of the trim decks (doc/tester_speed.md, 'Whole trims
        with a 5 ns largest step'); tester in CI (trim_retries a corner)
    * - Y2

@@ -843,6 +843,15 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
   deck alone; the d_cosim logic co-simulation (Icarus in its own thread)
   and OSDI are the parts of the run outside plain ngspice, but nothing
   points at either yet.
+- Seen again: `make tester-mc MC_SAMPLES=10 MC_JOBS=6` at c891f18 (same
+  view): the nominal fast_hot run aborted the same way about 30 minutes
+  into its trim. Its trim deck, header and cells are the same as the CI
+  run's fast_hot at 186edc3 (which ran to the end) but for the run
+  folder's path. The same deck copied by hand into a folder whose path is
+  as long as the CI run's (the vvp file's path in d_cosim's sim_args
+  included) ran to the end (exit 0, 29 minutes). One run each way, so it
+  only hints that the abort depends on the run folder's path (d_cosim's
+  argument strings are the path-dependent part); not traced further.
 - Fix: none. The tester treats the abort as a failure (no retry), which is
   what it should do with a crash.
 - Bench: tester, make tester-mc (doc/results/tester_mc.txt).

@@ -476,3 +476,34 @@ shorten the trim by one of its 72 cycles, so NS stays 5 (design review Y2
 and S1 to S13). The path to 127 is far from lock at typ (f0 about 690 kHz),
 where an LSB is 5.7 mrad of phase, so its counts are not those of a trim
 that lands there.
+
+## make tester-mc MC_SAMPLES=10 on the top view (c891f18)
+
+`make tester-mc MC_SAMPLES=10 MC_JOBS=6` at c891f18 (fast_hot, mismatch
+samples; schematic with the drawn gm3 core's extraction grouped by 8;
+record doc/results/tester_mc.txt). It shared the machine with the CI run
+at 186edc3 for its first half hour.
+
+| sample | trim_retries | code | f0 error | tester CPU-s |
+|---|---|---|---|---|
+| nominal | ngspice aborted with a corrupted heap (doc/failures.md, entry 44) | - | - | - |
+| 1 | 0 | 92 | +1.45% | 1,830 |
+| 2 | 0 | 94 | +2.77% | 1,749 |
+| 3 | 0 | 95 | +3.14% | 1,803 |
+| 4 | 2 | 94 | +4.03% | 3,817 |
+| 5 | 2 | 95 | +1.71% | 4,063 |
+| 6 | 0 | 96 | +3.22% | 1,722 |
+| 7 | 0 | 97 | +2.87% | 1,696 |
+| 8 | 2 | 95 | +3.07% | 3,233 |
+| 9 | 0 | 96 | +2.57% | 1,662 |
+| 10 | 0 | 93 | +2.69% | 1,590 |
+
+The first try finished in 7 of 10 samples (Y1's target is 10 of 10), so
+that target is missed. Over the 10 samples the error has a mean of +2.75%
+and a sample sigma of 0.74%, so mean + 3 sigma is 4.97%. Four samples miss
+the 3% stretch row, and sample 4 (+4.03%) misses the specification's 4%.
+On this view one width draw covers eight units, and the spread at
+fast_hot is wider than the schematic core's earlier 11 samples (sigma
+0.49%). The samples that ran in the earlier, unfinished run at 0e86afb
+gave the same codes and f0. The trim's spread over mismatch is the next
+work (doc/trim_budget.md).
