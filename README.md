@@ -60,7 +60,9 @@ Open (doc/datasheet.md, section 9; doc/design_review.rst, Y1-Y5 and S1-S13):
 trimmed f0 at fast_hot is +3.08% on this view (+2.38% with the schematic
 core), over the stretch row's 3% and the plan's 2% aim; over 11 mismatch
 samples there on the schematic core (make tester-mc, an earlier run)
-+2.08 to +3.80%, mean + 3 sigma 4.41%. The trim error budget is in
++2.08 to +3.80%, mean + 3 sigma 4.41%; over 10 samples on this view
+(make tester-mc at c891f18) +1.45 to +4.03%, mean +2.75%, sigma 0.74%,
+mean + 3 sigma 4.97% (doc/tester_speed.md). The trim error budget is in
 doc/trim_budget.md.
 
 The gm3_core cell of the whole-circuit configuration is the drawn core:

@@ -234,6 +234,7 @@ resonance), 1.5 to 5 MHz 53.6 uVrms.
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.26 to 2.31% / 0.586 to 0.627% | f0_step, typ, extracted drawn core (CI run, signoff/gm3_core.toml) |
 | trimmed f0 error over 1,000 draws at fast_hot | mean -1.19%, sigma 0.44%, 3-sigma 2.52% about zero; yield 100% within 4% and within 3% (model's own nominal -1.12%, code 89) | make trim-mc (model, parameters from the model bench's fast_hot block runs; unit gm sigma 1.1%, comparator offset sigma 1.35 mV); doc/results/trim_mc.txt |
 | trimmed f0 error, tester, fast_hot, schematic core | no mismatch +2.38% (code 93, Q code 34); 11 mismatch samples: +2.08 to +3.80%, mean +2.95%, sample sigma 0.49% (codes 92 to 95); mean + 3 sigma 4.41% | `make tester-mc MC_SAMPLES=14` (schematic, the whole production sequence a sample; doc/results/tester_mc.txt): the nominal run and 11 of the 14 samples finished; samples 7, 12 and 14 were stopped unfinished to free the machine for CI; 1,222 to 2,234 CPU-s a sample |
+| trimmed f0 error, tester, fast_hot, top view | no mismatch +3.08% (code 95, CI run); 10 mismatch samples: +1.45 to +4.03%, mean +2.75%, sample sigma 0.74% (codes 92 to 97); mean + 3 sigma 4.97%; the first try stopped in 3 of 10 | `make tester-mc MC_SAMPLES=10` at c891f18 (doc/results/tester_mc.txt; the nominal run aborted, doc/failures.md entry 44); 1,590 to 4,063 CPU-s a sample |
 
 The trim's spread from mismatch at fast_hot: the tester over 11 mismatch
 samples (schematic) gives a mean of +2.95% and a sample sigma of 0.49%,
