@@ -115,11 +115,7 @@ def rail_deck(title, body, runs, options=""):
 .include {NETLIST}
 .param vdd={VDD}
 {options}
-Vdd vdd 0 {VDD}
-Iref iref 0 1u
-Riref iref 0 1g
-Ciref iref 0 1p
-Xrail vdd 0 iref vddt vcm tuned_rail
+{wb.steady_supplies(RUN)}Xrail vdd 0 iref vddt vcm tuned_rail
 {body}
 .control
 {chr(10).join(runs)}
@@ -209,11 +205,7 @@ def top_common():
     return f"""{wb.top_instance(RUN, ROOT)}* demodulator load, 1 pF a side
 Clp outp 0 1p
 Cln outn 0 1p
-Vdd vdd 0 {VDD}
-Iref iref 0 1u
-Riref iref 0 1g
-Ciref iref 0 1p
-* a shunt of 10 Gohm from every node (1e-10 S against the nodes' microsiemens):
+{wb.steady_supplies(RUN)}* a shunt of 10 Gohm from every node (1e-10 S against the nodes' microsiemens):
 * with the sign-off's 1 Tohm the top's operating point at code 72 failed at
 * slow_cold with gm4's bits 3 and 4 swapped (planted fault), 'trouble with
 * node iref' (doc/failures.md, entry 33)

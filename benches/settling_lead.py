@@ -96,23 +96,9 @@ def code_sources(segs):
 
 
 def deck(segs, tran):
-    qbits = "\n".join(f"Vq{k} qs{k} 0 {VDD if (QCODE >> k) & 1 else 0}\nRq{k} qs{k} q{k} 100"
-                      for k in range(6))
     t_end = len(segs) * L / FREF + 4 * T_CHANGE
     return f"""settling_lead: the trim's search path on code sources, phase at the flip-flop
-{wb.top_instance(RUN, ROOT)}Clp outp 0 1p
-Cln outn 0 1p
-{qbits}
-Vdd vdd 0 {VDD}
-Iref iref 0 1u
-Riref iref 0 1g
-Ciref iref 0 1p
-Ecm cm 0 vcm 0 1
-Vsp sp cm SIN(0 {VREF_PK / 2} {FREF})
-Vsn sn cm SIN(0 {-VREF_PK / 2} {FREF})
-Rsp sp inp {RSRC}
-Rsn sn inn {RSRC}
-Vrst rst_n 0 {VDD}
+{wb.top_head(RUN, ROOT, QCODE)}{wb.steady_supplies(RUN)}{wb.source(f"SIN(0 {VREF_PK / 2} {FREF})", f"SIN(0 {-VREF_PK / 2} {FREF})", RSRC)}Vrst rst_n 0 {VDD}
 {code_sources(segs)}
 .save v(ref_sq) v(xtop.out_sq)
 .options method=gear maxord=1 reltol=1e-3 rshunt=1e10 trtol=1

@@ -136,19 +136,6 @@ def run_deck(name, text, may_stall=False):
     return True
 
 
-def common(qcode):
-    """Shared part of every deck: models, cells, top, supplies, sources."""
-    qbits = "\n".join(
-        f"Vq{k} qs{k} 0 {VDD if (qcode >> k) & 1 else 0}\nRq{k} qs{k} q{k} 100" for k in range(6))
-    return f"""* models of the corner, the leaf blocks, the upper levels
-{wb.top_instance(RUN, ROOT)}* demodulator load, 1 pF a side
-Clp outp 0 1p
-Cln outn 0 1p
-* Q code pins through 100 ohm
-{qbits}
-"""
-
-
 def supplies(ramp):
     """VDD and the IREF sink: ramped together at power-up, or steady."""
     if ramp:
@@ -159,22 +146,12 @@ Iref iref 0 PWL(0 0 {T_RAMP} 1u)
 Riref iref 0 1g
 Ciref iref 0 1p
 """
-    return f"""Vdd vdd 0 {VDD}
-Iref iref 0 1u
-Riref iref 0 1g
-Ciref iref 0 1p
-"""
+    return wb.steady_supplies(RUN)
 
 
 def source(vp, vn):
-    """The signal source: two halves about the input common mode, which a
-    bench buffer copies from the high-impedance VCM pin, 1 kohm a side."""
-    return f"""Ecm cm 0 vcm 0 1
-Vsp sp cm {vp}
-Vsn sn cm {vn}
-Rsp sp inp {RSRC}
-Rsn sn inn {RSRC}
-"""
+    """The signal source, RSRC a side (wigbench.source)."""
+    return wb.source(vp, vn, RSRC)
 
 
 def op_code():
@@ -204,7 +181,7 @@ def trim_deck(vvp, n_run):
 .model dinv d_inverter rise_delay=1e-12 fall_delay=1e-12
 """ + "".join(f"Ainv_{n} d{n}r d{n} dinv\n" for n in inv)
     return f"""tester: f0 trim {start}, whole circuit with trim_sar in d_cosim
-{common(QTRIM)}
+{wb.top_head(RUN, ROOT, QTRIM)}
 {supplies(SET["ramp"])}
 * reference: 500 kHz, 60 mV differential peak
 {source(f"SIN(0 {VREF_PK / 2} {FREF})", f"SIN(0 {-VREF_PK / 2} {FREF})")}
@@ -276,7 +253,7 @@ ac dec 400 100k 2.5meg
 let g = abs(v(outp,outn)/v(inp,inn))
 wrdata ac{n}.dat g""")
     return f"""tester: AC of OUT/IN at the trimmed code
-{common(qcodes[0])}
+{wb.top_head(RUN, ROOT, qcodes[0])}
 {load_sources(code)}
 {supplies(False)}
 {source("DC 0 AC 0.5", "DC 0 AC 0.5 180")}
@@ -296,7 +273,7 @@ def hd3_deck(code, qcode, f0):
     deck stopped with 'timestep too small' at slow_cold and fast_hot, and
     with reltol 1e-3 at fast (doc/failures.md, entry 46)."""
     return f"""tester: HD3 at f0, 20 mV differential peak
-{common(qcode)}
+{wb.top_head(RUN, ROOT, qcode)}
 {load_sources(code)}
 {supplies(False)}
 {source(f"SIN(0 {VHD3_PK / 2} {f0})", f"SIN(0 {-VHD3_PK / 2} {f0})")}

@@ -44,6 +44,42 @@ Xtop vdd 0 iref inp inn vcm outp outn rst_n ref_sq lead
 """
 
 
+def top_head(run, root, qcode):
+    """The whole-circuit decks' common part: the analog top, the
+    demodulator's 1 pF a side and the Q code pins at qcode through 100 ohm."""
+    qbits = "\n".join(
+        f"Vq{k} qs{k} 0 {run.vdd if (qcode >> k) & 1 else 0}\nRq{k} qs{k} q{k} 100" for k in range(6))
+    return f"""* models of the corner, the leaf blocks, the upper levels
+{top_instance(run, root)}* demodulator load, 1 pF a side
+Clp outp 0 1p
+Cln outn 0 1p
+* Q code pins through 100 ohm
+{qbits}
+"""
+
+
+def steady_supplies(run):
+    """VDD and the IREF sink, steady: the bench's current source has 1 Gohm
+    and 1 pF at its output (without them decks stalled on node iref:
+    doc/failures.md, entries 14, 30 and 45)."""
+    return f"""Vdd vdd 0 {run.vdd}
+Iref iref 0 1u
+Riref iref 0 1g
+Ciref iref 0 1p
+"""
+
+
+def source(vp, vn, rsrc=1e3):
+    """The signal source: two halves about the input common mode, which a
+    bench buffer copies from the high-impedance VCM pin, rsrc a side."""
+    return f"""Ecm cm 0 vcm 0 1
+Vsp sp cm {vp}
+Vsn sn cm {vn}
+Rsp sp inp {rsrc}
+Rsn sn inn {rsrc}
+"""
+
+
 def fig(name, value):
     """Print one figure as signoff reads it: `name = value`."""
     print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
