@@ -22,7 +22,7 @@ Xw out 0 cparasitic c=5f
 Xff q out d rb vdd 0 sg13g2_dfrbpq_1
 Vd d 0 0
 Vrb rb 0 {vdd}
-.save v(inp) v(inn) v(out) v(vdd) i(Vmt)
+.save v(inp) v(inn) v(out) v(vdd) v(vddt) i(Vmt)
 .control
 tran 5n 6.5u 0
 let vd = v(inp)-v(inn)
@@ -35,8 +35,13 @@ let offset_mv = (vup+vdn)/2*1000
 let hyst_mv = (vup-vdn)*1000
 meas tran ivddt avg i(Vmt) from=0.2u to=0.5u
 let idle_ua = ivddt*1e6
+* VDDT's excursion while the trips are read
+meas tran vtmax max v(vddt) from=0.5u to=6.5u
+meas tran vtmin min v(vddt) from=0.5u to=6.5u
+let vddt_exc_mv = (vtmax-vtmin)*1000
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "idle_ua = $&idle_ua"
+echo "vddt_exc_mv = $&vddt_exc_mv"
 .endc
 .end
