@@ -201,11 +201,13 @@ model: $(CORE_VIEW)
 # The model's trim over 1,000 mismatch draws at fast_hot (the corner with the
 # least trim margin): the bench model's parameters of that corner, then
 # model/trim_mc.py (fixed seed, two Icarus processes); doc/results/trim_mc.txt.
+# The comparators' offset sigma is comp_offset's over 30 seeds at typ
+# (schematic; doc/datasheet.md, section 6).
 MC_CORNER ?= fast_hot
 trim-mc:
 	signoff sim $(CONFIG) model --corner $(MC_CORNER)
 	python3 model/trim_mc.py --params build/signoff/wigtrim.sim.model/spec/model/$(MC_CORNER)/model_params.txt \
-	  --corner $(MC_CORNER) --draws 1000 --seed 1 --sigma-unit 0.011 --sigma-offset 1.35e-3 --out doc/results/trim_mc.txt
+	  --corner $(MC_CORNER) --draws 1000 --seed 1 --sigma-unit 0.011 --sigma-offset 1.016e-3 --out doc/results/trim_mc.txt
 
 # The tester over mismatch samples at fast_hot (benches/tester_mc.toml): every
 # figure of each sample, recorded with the command in doc/results/tester_mc.txt

@@ -1,8 +1,13 @@
-comp_offset: comparator input offset from a slow differential ramp, up and down
-* The ramp runs through 1 kohm per side at CM = VCM, from -15 mV to +15 mV and
-* back (10 mV/us). The trip of the rising and of the falling output edge are
-* read at the comparator's pins; offset = their mean, so that the delay (and any
-* hysteresis) cancels; hysteresis = their difference.
+comp_offset: comparator input offset and hysteresis from DC sweeps, up and down
+* The differential input is swept at DC through 1 kohm per side at CM = VCM,
+* from -10 mV to +10 mV and back in 20 uV steps. Each point is an operating
+* point reached from the one before it, so VDDT is the tuned rail's steady
+* value at every point, as in the top, where the whole filter loads the rail
+* (this comparator alone is too light a load to hold VDDT through a
+* transient: doc/failures.md, entry 48), and a comparator with hysteresis
+* would keep its state past the other sweep's trip.
+* The trips of the rising and of the falling output are read at the
+* comparator's pins; offset = their mean, hysteresis = their difference.
 * out drives the clock pin of a kit flip-flop, as in the IP.
 .option method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
 Vdd vdd 0 {vdd}
@@ -11,9 +16,10 @@ Vdd vdd 0 {vdd}
 Iref iref 0 1u
 Xrail vdd 0 iref vddt vcm tuned_rail
 Ecm vcmb 0 vcm 0 1
-* differential ramp, 10 ns edges at the turns
-Vsp sp vcmb PWL(0 -7.5m 0.5u -7.5m 3.5u 7.5m 6.5u -7.5m)
-Vsn sn vcmb PWL(0 7.5m 0.5u 7.5m 3.5u -7.5m 6.5u 7.5m)
+* differential input: half of Vdif on each side of VCM
+Vdif dif 0 0
+Esp sp vcmb dif 0 0.5
+Esn sn vcmb dif 0 -0.5
 Rsp sp inp 1k
 Rsn sn inn 1k
 Vmt vddt vddtc 0
@@ -22,22 +28,41 @@ Xw out 0 cparasitic c=5f
 Xff q out d rb vdd 0 sg13g2_dfrbpq_1
 Vd d 0 0
 Vrb rb 0 {vdd}
-.save v(inp) v(inn) v(out) v(vdd) v(vddt) i(Vmt)
 .control
-tran 5n 6.5u 0
+* up: out rises where inp - inn crosses the offset
+dc Vdif -10m 10m 20u
 let vd = v(inp)-v(inn)
 let vh = v(vdd)/2
-meas tran tup when v(out)=vh rise=1 td=0.5u
-meas tran tdn when v(out)=vh fall=1 td=3.5u
-meas tran vup find vd at=tup
-meas tran vdn find vd at=tdn
-let offset_mv = (vup+vdn)/2*1000
-let hyst_mv = (vup-vdn)*1000
-meas tran ivddt avg i(Vmt) from=0.2u to=0.5u
-let idle_ua = ivddt*1e6
-* VDDT's excursion while the trips are read
-meas tran vtmax max v(vddt) from=0.5u to=6.5u
-meas tran vtmin min v(vddt) from=0.5u to=6.5u
+meas dc vup find vd when v(out)=vh rise=1
+meas dc upmax max v(vddt)
+meas dc upmin min v(vddt)
+meas dc ivddt find i(Vmt) at=-7.5m
+set vup = $&vup
+set upmax = $&upmax
+set upmin = $&upmin
+set idle_ua = $&ivddt
+* down, from the up sweep's end
+dc Vdif 10m -10m -20u
+let vd = v(inp)-v(inn)
+let vh = v(vdd)/2
+meas dc vdn find vd when v(out)=vh fall=1
+meas dc dnmax max v(vddt)
+meas dc dnmin min v(vddt)
+let vu = $vup
+* to 1 uV, under the 20 uV step's resolution
+let offset_mv = floor((vu+vdn)/2*1e6+0.5)/1000
+let hyst_mv = floor((vu-vdn)*1e6+0.5)/1000
+let iv = $idle_ua
+let idle_ua = iv*1e6
+* VDDT's excursion over both sweeps
+let vtmax = dnmax
+let vtmin = dnmin
+if $upmax > dnmax
+  let vtmax = $upmax
+end
+if $upmin < dnmin
+  let vtmin = $upmin
+end
 let vddt_exc_mv = (vtmax-vtmin)*1000
 echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"

@@ -335,7 +335,7 @@ its failing case. "Tester" figures below name the run that made them.
        4.41%, over the 4% limit at the 3-sigma point. make tester-ref puts
        fast_hot one code higher (+3.33%) than the tester (doc/tester_speed.md):
        the nominal decision lies 0.05% inside its window's edge. The
-       model's 1,000 draws give a sigma of 0.44% (make trim-mc)
+       model's 1,000 draws give a sigma of 0.30% (make trim-mc)
      - tester.f0_err_pct every corner; make large-signal; make tester-mc;
        make tester-ref
    * - W2
@@ -482,7 +482,7 @@ comparator offset) before the plan is taken.
        fast (code about 63, Q(32) about 2.45) the reviewer's estimate of
        sigma grows 1.5 times: the window's edge (1.97%) plus 3 sigma comes
        to 3.7% at 0.8 mV of comparator sigma and 4.7% at 1.25 mV (the
-       measured comp_offset sigma is 1.35 mV at typ)
+       measured sigma: datasheet, section 6)
      - serious
      - the plan is not built; the budget must carry the offset term with the
        measured sigma, and the tester over 30 mismatch seeds at fast and
@@ -817,3 +817,22 @@ cycles against today's 40 (row Y2), so no row below guards a built part.
      - note
      - None needed
      - none
+
+Corrections to a bench and to the datasheet (Z1)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - sev.
+     - fix, or the reason for none
+     - run that covers it
+   * - Z1
+     - comp_offset read its ramp's trips on a rail loaded by one
+       comparator: VDDT swung 125-336 mV; 1.348 mV sigma
+     - minor
+     - DC sweeps up and down on the steady rail; no-mismatch rows
+       (doc/failures.md, entry 48)
+     - comp_offset in CI

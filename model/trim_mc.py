@@ -48,7 +48,7 @@ def main():
     ap.add_argument("--draws", type=int, default=1000)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--sigma-unit", type=float, default=0.011, help="one unit's relative gm sigma")
-    ap.add_argument("--sigma-offset", type=float, default=1.35e-3, help="comparator offset sigma, V")
+    ap.add_argument("--sigma-offset", type=float, required=True, help="comparator offset sigma, V (comp_offset's)")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     if not os.path.exists(a.params):

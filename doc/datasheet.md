@@ -167,7 +167,8 @@ doc/results/signoff_values.md (generated from the same run).
 | rail_stability | phase margin 71.3 to 83.7 degrees (both loads, five corners) | at least 45 | rail_loop, schematic |
 | startup | settled within 5.0 us (five corners; includes code 127, QCODE 0 from a disturbed common mode) | at most 20 us | startup, top view |
 | rail_replica_headroom | replica current at 1.14 V within 0.67% of 1.26 V | at most 2% (slow_cold) | rail_headroom, schematic |
-| comp_offset | sigma 1.348 mV over 30 seeds | at most 2.5 mV | comp_offset, typ, schematic |
+| comp_offset | sigma 1.016 mV over 30 seeds (mean -0.06 mV) | at most 2.5 mV | comp_offset (DC sweeps up and down), typ, schematic |
+| comp_offset_nominal, comp_hysteresis_nominal (the bench's own check) | offset -0.01 to +0.07 mV, hysteresis 0 mV with no mismatch (five corners), VDDT moving 0.09 to 0.16 mV over the sweeps | within 0.2 mV | comp_offset, schematic |
 | f0_step / f0_monotonic | largest step 2.25 to 2.34%, smallest 0.476 to 0.622% (30 seeds) | at most 3%, above 0 | f0_step, typ, top view's core (extraction grouped by 8: eight units a width draw, section 6) |
 | f0_step / f0_monotonic, drawn core | largest step 2.26 to 2.31%, smallest 0.586 to 0.627% (30 seeds) | at most 3%, above 0 | f0_step, typ, extracted (signoff/gm3_core.toml: DRC clean, LVS matched) |
 | logic_bench | 0 failures of 14 cases, reset test included | 0 | logic (Icarus, around the model) |
@@ -229,10 +230,10 @@ resonance), 1.5 to 5 MHz 53.6 uVrms.
 
 | figure | value | run, view |
 |---|---|---|
-| comparator offset, sigma over 30 seeds | 1.348 mV (limit 2.5 mV) | comp_offset, typ, schematic (CI run) |
+| comparator offset, sigma over 30 seeds | 1.016 mV (limit 2.5 mV) | comp_offset, typ, schematic (CI run) |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.25 to 2.34% / 0.476 to 0.622% (limits 3% and above 0) | f0_step, typ, top view's core: extraction grouped by 8 (CI run, signoff/wigtrim.toml); with one device a bit (the schematic, CI run at 0aed87c) 2.25 to 2.80% / 0.007 to 0.625% |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.26 to 2.31% / 0.586 to 0.627% | f0_step, typ, extracted drawn core (CI run, signoff/gm3_core.toml) |
-| trimmed f0 error over 1,000 draws at fast_hot | mean -1.19%, sigma 0.44%, 3-sigma 2.52% about zero; yield 100% within 4% and within 3% (model's own nominal -1.12%, code 89) | make trim-mc (model, parameters from the model bench's fast_hot block runs; unit gm sigma 1.1%, comparator offset sigma 1.35 mV); doc/results/trim_mc.txt |
+| trimmed f0 error over 1,000 draws at fast_hot | mean -1.18%, sigma 0.30%, 3-sigma 2.08% about zero; yield 100% within 4% and within 3% (model's own nominal -1.14%, code 90) | make trim-mc (model, parameters from the model bench's fast_hot block runs on the top view; unit gm sigma 1.1%, comparator offset sigma 1.016 mV); doc/results/trim_mc.txt |
 | trimmed f0 error, tester, fast_hot, schematic core | no mismatch +2.38% (code 93, Q code 34); 11 mismatch samples: +2.08 to +3.80%, mean +2.95%, sample sigma 0.49% (codes 92 to 95); mean + 3 sigma 4.41% | `make tester-mc MC_SAMPLES=14` (schematic, the whole production sequence a sample; doc/results/tester_mc.txt): the nominal run and 11 of the 14 samples finished; samples 7, 12 and 14 were stopped unfinished to free the machine for CI; 1,222 to 2,234 CPU-s a sample |
 | trimmed f0 error, tester, fast_hot, top view | no mismatch +3.08% (code 95, CI run); 10 mismatch samples: +1.45 to +4.03%, mean +2.75%, sample sigma 0.74% (codes 92 to 97); mean + 3 sigma 4.97%; the first try stopped in 3 of 10 | `make tester-mc MC_SAMPLES=10` at c891f18 (doc/results/tester_mc.txt; the nominal run aborted, doc/failures.md entry 44); 1,590 to 4,063 CPU-s a sample |
 
@@ -243,7 +244,7 @@ every sample within the 4% limit (largest +3.80%) but mean plus 3 sigma at
 the 11 samples. The samples' mean lies above the nominal run's +2.38%,
 because the nominal code's rounding decision lies 0.05% inside the edge of
 its window (doc/trim_budget.md) and most samples land one code higher. The
-model's 1,000 draws give a sigma of 0.44% about its own mean (its mean is
+model's 1,000 draws give a sigma of 0.30% about its own mean (its mean is
 not the transistors': it lacks the filter's own large-signal shift at
 fast_hot, model/README.md). The 30-sample run of the plan is not complete
 (11 samples), and the fast corner was not run over mismatch.

@@ -107,14 +107,14 @@ The fault's run at the other four corners was not made.
 
 `make trim-mc` (doc/results/trim_mc.txt; the model with the bench model's
 fast_hot parameters, 1,000 draws, seed 1, unit gm sigma 1.1% (architecture
-section 5's bound for the series-NMOS unit), comparator offset sigma 1.35 mV
-(comp_offset, 30 seeds at typ, schematic: 1.348 mV), 701 CPU-s): every
-trim finished; trimmed f0 error mean -1.19%, sigma 0.44%, 3-sigma 2.52%;
-yield 100% within 4% and within 3%. Without mismatch the model trims to
-code 89, -1.12%, where the tester's transistors trim to code 93, +2.38%
-(README): the model does not carry the filter's own large-signal shift at
-fast_hot (below), so its mean is not the transistors'; its spread is the
-mismatch's.
+section 5's bound for the series-NMOS unit), comparator offset sigma
+1.016 mV (comp_offset, 30 seeds at typ, schematic), 1,626 CPU-s on a shared
+machine): every trim finished; trimmed f0 error mean -1.18%, sigma 0.30%,
+3-sigma 2.08%; yield 100% within 4% and within 3%. Without mismatch the
+model trims to code 90, -1.14%, where the tester's transistors trim to code
+95, +3.08% on the top view (README): the model does not carry the filter's
+own large-signal shift at fast_hot (below), so its mean is not the
+transistors'; its spread is the mismatch's.
 
 ## What the model leaves out
 
