@@ -818,8 +818,8 @@ cycles against today's 40 (row Y2), so no row below guards a built part.
      - None needed
      - none
 
-Corrections to a bench and to the datasheet (Z1)
-------------------------------------------------
+Corrections to a bench and to the datasheet (Z1, Z2)
+----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -836,3 +836,9 @@ Corrections to a bench and to the datasheet (Z1)
      - DC sweeps up and down on the steady rail; no-mismatch rows
        (doc/failures.md, entry 48)
      - comp_offset in CI
+   * - Z2
+     - Datasheet: held codes drift with temperature; start-up figures lacked
+       ramp, code, criterion; code 127, QCODE 4 was unstable
+     - minor
+     - Stated in section 4 (steps 1, 2.3, 5), 5.2 and 8; floor withdrawn
+     - hand runs (section 4)

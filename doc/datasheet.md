@@ -85,10 +85,15 @@ the other supply and passive combinations) are run by `make crossings`
 Step 1, on-chip f0 trim:
 
 1. Power up with RST_N low, TRIM_EN = 1, QCODE = 32, IREF = 1 uA. Keep RST_N
-   low for at least 20 us after VDD is in range: the rail and the filter's
-   common mode settle within 4.9 us at the sign-off corners (startup row,
-   schematic, CI run) and within 6.5 us at the crossings (section 8), and
-   the code in reset is 64, so the filter is defined.
+   low for at least 20 us after VDD is in range. With VDD and IREF ramped
+   together over 10 us at the reset code 64, VDDT and the V1 and V2 common
+   modes stay within 1% of their final values from 5.0 us after the end of
+   the ramp at the sign-off corners (startup row, top view, CI run) and
+   6.5 us at the crossings (section 8). Counted from the end of the ramp, a
+   faster supply ramp settles more slowly, within the 20 us hold: with VDD
+   and IREF stepped in 10 ns, up to 10.0 us at code 64 and 13.8 us at code
+   127, QCODE 0 (hand runs of the startup deck at the five corners, top
+   view, not recorded). The code in reset is 64, so the filter is defined.
 2. Apply the reference on INP/INN: 500 kHz sine, 60 mV differential peak,
    common mode VCM, through 1 kohm a side.
 3. Release RST_N. After a two-cycle synchroniser the logic sets bits 6 to 0
@@ -100,7 +105,12 @@ Step 1, on-chip f0 trim:
    Read CODE_OUT. ERR = 1 means the result is below 40 or f0 is out of
    reach at code 127; reject the part.
 5. Store CODE_OUT for the application (load path: TRIM_EN = 0 at the next
-   reset, CODE_IN = the stored code; no clock needed).
+   reset, CODE_IN = the stored code; no clock needed). A stored code holds
+   f0 only near the temperature of its trim: each unit's current comes from
+   the fixed 1 uA IREF, so unit gm, and f0 at a held code, falls as the
+   temperature rises (the 500 kHz code is 64 at -10 C and 92 to 95 at 70 C,
+   section 5.1). Where f0 must stay within 4% from -10 to 70 C, run the
+   trim after each reset (TRIM_EN = 1, reference applied).
 
 Step 2, Q code (two-point step):
 
@@ -110,9 +120,13 @@ Step 2, Q code (two-point step):
    points and write QCODE = round((1/3 - b) / a).
 3. The lowest stable Q code at code 127 is 2 at the sign-off corners (make
    nqs: the damping runs out at QCODE 1.55 at fast and 0.67 at slow_cold;
-   schematic, rfmode 1) and 4 at the crossing ss, 70 C, 1.14 V with low
-   passives (section 8); at code 40 it is 0. Write no Q code below 4; the Q
-   step's results lie between 27 and 37 (section 5).
+   schematic, rfmode 1); at code 40 it is 0. At the crossing ss, 70 C,
+   1.14 V with low passives, code 127 at QCODE 4 is not stable: a
+   whole-circuit transient there (top view, no input, a 0.5 uA, 200 ns
+   differential current kick into V1; hand run, not recorded) rang at
+   760 kHz with its envelope growing from 16.3 to 22.9 mV peak-to-peak over
+   50 us. No run has shown a Q code stable at code 127 at that crossing.
+   The Q step's results lie between 27 and 37 (section 5).
 
 The tester (benches/tester.py) runs exactly this sequence on the whole
 circuit at transistor level, with rtl/trim_sar.sv in ngspice's d_cosim.
@@ -165,7 +179,7 @@ doc/results/signoff_values.md (generated from the same run).
 | row | figure | limit | run, view |
 |---|---|---|---|
 | rail_stability | phase margin 71.3 to 83.7 degrees (both loads, five corners) | at least 45 | rail_loop, schematic |
-| startup | settled within 5.0 us (five corners; includes code 127, QCODE 0 from a disturbed common mode) | at most 20 us | startup, top view |
+| startup | VDD and IREF ramped over 10 us at the reset code 64: VDDT and the V1, V2 common modes within 1% from 5.0 us after the ramp's end; code 127, QCODE 0: a 2 us, 1 uA common-mode kick into V1 from the settled state (not a power-up), the V1, V2 common modes within 1% 2.0 us after it (five corners) | at most 20 us | startup, top view |
 | rail_replica_headroom | replica current at 1.14 V within 0.67% of 1.26 V | at most 2% (slow_cold) | rail_headroom, schematic |
 | comp_offset | sigma 1.016 mV over 30 seeds (mean -0.06 mV) | at most 2.5 mV | comp_offset (DC sweeps up and down), typ, schematic |
 | comp_offset_nominal, comp_hysteresis_nominal (the bench's own check) | offset -0.01 to +0.07 mV, hysteresis 0 mV with no mismatch (five corners), VDDT moving 0.09 to 0.16 mV over the sweeps | within 0.2 mV | comp_offset, schematic |
@@ -295,12 +309,15 @@ supply, slow and cold at the high supply.
 | x_ss_cold_high | 74.3 | 0.67 | 6.44 | 520.5 | 2.53 | 68.8 | 0 | -81.0 | 44.3/32.0 | 1.17 | 2.30/0.64 |
 
 Every block works at every crossing: the rail's phase margin stays above
-71 degrees, start-up within 6.5 us, the 500 kHz code between 60 and 75 (the
+71 degrees, start-up (10 us ramp, code 64, to 1%) within 6.5 us of the
+ramp's end, the 500 kHz code between 60 and 75 (the
 range is 40 to 127), the filter's HD3 under -80 dBc at its 20 mV input
 (filter alone), the f0 step under 2.31%. Two things the crossings showed:
-the lowest stable Q code at code 127 rises to 4 at ss, 70 C, 1.14 V with
-low passives (filter_ac's quasi-static q0_127 = 3.55), so no Q code below 4
-should be written at the top codes (section 4); and comp_delay's own
+at ss, 70 C, 1.14 V with low passives filter_ac's quasi-static estimate
+puts the end of the damping at code 127 at QCODE 3.55 (the table's 4), and
+code 127 at QCODE 4 was not stable there in a whole-circuit transient
+(section 4), so no stable Q code at code 127 is known at that crossing; and
+comp_delay's own
 reference source stalled the simulation at ss, -10 C, 1.26 V until it was
 given 1 Gohm and 1 pF (doc/failures.md, entry 30; the recorded run is
 after that fix). The comparator's delay difference between a 60 mV and a
