@@ -172,7 +172,9 @@ of that deck) and was run again whole with a 20 ns largest step. fast_hot
 lands at +3.08%, over the stretch row's 3% (signoff/pending); with the
 schematic core it landed at +2.38% (code 93, CI run at 0aed87c). Every
 figure of the specification at every corner, as signoff read them, is in
-doc/results/signoff_values.md (generated from the same run).
+doc/results/signoff_values.md (generated from the same run; its
+comp_offset row is the offset bench's earlier ramp form, replaced by the
+DC form of section 5.2).
 
 ### 5.2 Rows on blocks (CI run)
 
@@ -181,8 +183,8 @@ doc/results/signoff_values.md (generated from the same run).
 | rail_stability | phase margin 71.3 to 83.7 degrees (both loads, five corners) | at least 45 | rail_loop, schematic |
 | startup | VDD and IREF ramped over 10 us at the reset code 64: VDDT and the V1, V2 common modes within 1% from 5.0 us after the ramp's end; code 127, QCODE 0: a 2 us, 1 uA common-mode kick into V1 from the settled state (not a power-up), the V1, V2 common modes within 1% 2.0 us after it (five corners) | at most 20 us | startup, top view |
 | rail_replica_headroom | replica current at 1.14 V within 0.67% of 1.26 V | at most 2% (slow_cold) | rail_headroom, schematic |
-| comp_offset | sigma 1.016 mV over 30 seeds (mean -0.06 mV) | at most 2.5 mV | comp_offset (DC sweeps up and down), typ, schematic |
-| comp_offset_nominal, comp_hysteresis_nominal (the bench's own check) | offset -0.01 to +0.07 mV, hysteresis 0 mV with no mismatch (five corners), VDDT moving 0.09 to 0.16 mV over the sweeps | within 0.2 mV | comp_offset, schematic |
+| comp_offset | sigma 1.016 mV over 30 seeds (mean -0.06 mV) | at most 2.5 mV | comp_offset (DC sweeps up and down), typ, schematic; clean-clone CI at b63765f |
+| comp_offset_nominal, comp_hysteresis_nominal (the bench's own check) | offset -0.01 to +0.07 mV, hysteresis 0 mV with no mismatch (five corners), VDDT moving 0.09 to 0.16 mV over the sweeps | within 0.2 mV | comp_offset, schematic; clean-clone CI at b63765f |
 | f0_step / f0_monotonic | largest step 2.25 to 2.34%, smallest 0.476 to 0.622% (30 seeds) | at most 3%, above 0 | f0_step, typ, top view's core (extraction grouped by 8: eight units a width draw, section 6) |
 | f0_step / f0_monotonic, drawn core | largest step 2.26 to 2.31%, smallest 0.586 to 0.627% (30 seeds) | at most 3%, above 0 | f0_step, typ, extracted (signoff/gm3_core.toml: DRC clean, LVS matched) |
 | logic_bench | 0 failures of 14 cases, reset test included | 0 | logic (Icarus, around the model) |
@@ -244,7 +246,7 @@ resonance), 1.5 to 5 MHz 53.6 uVrms.
 
 | figure | value | run, view |
 |---|---|---|
-| comparator offset, sigma over 30 seeds | 1.016 mV (limit 2.5 mV) | comp_offset, typ, schematic (CI run) |
+| comparator offset, sigma over 30 seeds | 1.016 mV (limit 2.5 mV) | comp_offset, typ, schematic (clean-clone CI at b63765f) |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.25 to 2.34% / 0.476 to 0.622% (limits 3% and above 0) | f0_step, typ, top view's core: extraction grouped by 8 (CI run, signoff/wigtrim.toml); with one device a bit (the schematic, CI run at 0aed87c) 2.25 to 2.80% / 0.007 to 0.625% |
 | largest / smallest f0 step, codes 40-127, 30 seeds | 2.26 to 2.31% / 0.586 to 0.627% | f0_step, typ, extracted drawn core (CI run, signoff/gm3_core.toml) |
 | trimmed f0 error over 1,000 draws at fast_hot | mean -1.18%, sigma 0.30%, 3-sigma 2.08% about zero; yield 100% within 4% and within 3% (model's own nominal -1.14%, code 90) | make trim-mc (model, parameters from the model bench's fast_hot block runs on the top view; unit gm sigma 1.1%, comparator offset sigma 1.016 mV); doc/results/trim_mc.txt |

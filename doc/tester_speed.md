@@ -507,3 +507,33 @@ fast_hot is wider than the schematic core's earlier 11 samples (sigma
 0.49%). The samples that ran in the earlier, unfinished run at 0e86afb
 gave the same codes and f0. The trim's spread over mismatch is the next
 work (doc/trim_budget.md).
+
+## The clean-clone CI run at b63765f, on a slower machine
+
+`bash .ci/run` with an empty HOME in a clean clone of b63765f (8 cores,
+Intel Xeon at 2.00 GHz, nothing else running), wigtrim.toml's view as
+above. The circuit of the tester is the one of the CI run at 186edc3;
+what changed before b63765f is the comparator offset bench, two rows of
+its own and documents. Wall time 102 minutes to the end of `make test`,
+which failed, so the script printed no CPU total.
+
+| corner | code | f0 error | trim_retries | trim CPU-s | HD3 CPU-s | tester CPU-s |
+|---|---|---|---|---|---|---|
+| typ | 76 | -0.01% | 0 | 3,248 | 474 | 3,806 |
+| slow | 92 | -0.46% | 0 | 3,281 | 487 | 3,824 |
+| fast | 64 | +1.20% | 0 | 3,285 | 434 | 3,752 |
+| slow_cold | - | - | the 5 ns try stopped at 73.03 us; the retry was stopped by the bench's 90-minute time-out | - | - | - |
+| fast_hot | 95 | +3.08% | 0 | 3,143 | 456 | 3,619 |
+
+The codes and f0 are those of the run at 186edc3, at 2.0 to 2.1
+times its CPU-s; the model bench took 1.8 to 2.0 times its CPU-s at every
+corner, and make trim-mc 1,626 CPU-s against the 701 of its earlier
+record, so this machine does about half the work a CPU-second. signoff
+failed the seven rows of the tester at slow_cold for the missing figures
+and passed every other item: the comparator offset rows, the three
+planted faults, and signoff/gm3_core.toml (SIGNOFF PASS). The tester at
+slow_cold alone afterwards (`signoff sim signoff/wigtrim.toml tester
+--corner slow_cold` in the same clone, the machine otherwise idle): the
+first try stopped at 73.03 us after 26 minutes, and the retry ran to
+the end: code 64, -0.52%, Q code 30, every row met, 5,256 CPU-s and
+5,276 s of wall time, just under the 90-minute time-out.
