@@ -113,6 +113,17 @@ decision. doc/tester_speed.md has the profile, every variant tried, the
 settling counts and the side-by-side figures of `make tester-ref` at the
 five corners.
 
+The latest clean-clone CI run, at b63765f (`bash .ci/run`, empty HOME, 8
+cores of a 2.00 GHz Xeon that does about half the work a CPU-second of
+the machine above), failed: 102 minutes of wall time, no CPU total printed
+(make test stopped first). The tester gave the same codes and f0 as at
+186edc3 in 3,806 (typ), 3,824 (slow), 3,752 (fast) and 3,619 (fast_hot)
+CPU-s with trim_retries 0; at slow_cold the first try stopped at 73.03 us
+and the retry was stopped by the bench's 90-minute time-out, so its seven
+rows had no figure. Every other item passed, and signoff/gm3_core.toml
+passed. slow_cold's tester alone in that clone afterwards met every row
+(code 64, -0.52%, trim_retries 1) in 5,256 CPU-s (doc/tester_speed.md).
+
 ## Set-up and test
 
 ```

@@ -929,29 +929,13 @@ Each entry: symptom, cause, fix, and the bench or run that shows it.
 
 ## 48. The comparator offset bench read the rail, not the comparator (comp_offset, bench)
 
-- Symptom: with no mismatch, benches/comp_offset.sp (a 10 mV/us
-  differential ramp up and down, trips read at the output's edges) read
-  an offset of -2.79 mV and a hysteresis of 7.51 mV at typ (-5.69 to
-  +0.12 mV and 1.16 to 13.88 mV over the five corners) from a symmetric
-  comparator with no positive feedback before its level shifter; its
-  sigma over 30 seeds at typ was 1.348 mV with a mean of -1.06 mV.
-  Nothing in the bench looked at VDDT or checked the no-mismatch result,
-  so the figure stood in the datasheet and in the model's trim-mc.
-- Cause: the comparator's VDDT came from the tuned rail with this one
-  comparator as its only load (about 6 uA, against the whole filter in
-  the top). So lightly loaded, the rail does not hold VDDT through a
-  transient: VDDT moved from 0.813 V as soon as the ramp began and swung
-  from 0.664 to 0.952 V around the comparator's edges at typ (125 to
-  336 mV over the corners), with the preamp's outputs down to 0.07 V, so
-  the two trips were read at different rail voltages.
-- Fix: the bench sweeps the input at DC, up then down from the up
-  sweep's end, on the same rail and instances: each point is the rail's
-  steady state (VDDT moves 0.12 mV over both sweeps at typ). It reads
-  +0.03 mV and 0 mV of hysteresis at typ with no mismatch (-0.01 to
-  +0.07 mV and 0 at the five corners), and over 30 seeds a sigma of
-  1.016 mV and a mean of -0.06 mV. Two rows of the project's own,
-  comp_offset_nominal and comp_hysteresis_nominal, hold the no-mismatch
-  offset and hysteresis within 0.2 mV at every corner, and the deck
-  prints VDDT's excursion (vddt_exc_mv).
-- Bench: comp_offset (signoff sim, five corners with no mismatch and
-  30 seeds at typ, schematic).
+- Symptom: with no mismatch the ramp bench read -2.79 mV of offset and
+  7.51 mV of hysteresis at typ (-5.69 to +0.12 mV, 1.16 to 13.88 mV over
+  the corners) from a symmetric comparator; 30 seeds gave 1.348 mV sigma.
+- Cause: VDDT came from the tuned rail loaded by this one comparator,
+  which does not hold it through a transient: it swung 125 to 336 mV
+  around the edges, so the two trips were read at different rail voltages.
+- Fix: DC sweeps up and down on the same rail (VDDT moves 0.09 to 0.16 mV);
+  rows comp_offset_nominal and comp_hysteresis_nominal hold the
+  no-mismatch reading within 0.2 mV; sigma 1.016 mV over 30 seeds.
+- Bench: comp_offset (signoff sim, five corners and 30 seeds at typ).
